@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed against the specification by readers who had no part in it. Each finding
+below is a case that fails under the plan as first written, worked with small schematic ngspice
+decks and the kit's files. The plan was fixed for each, and no limit of the specification was eased.
+Rows of the form ``plan:...`` or ``javot:...`` are open items in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - An nfet_01v8 of W = 0.36 um at L = 0.15 um has no model bin, so ngspice stops at model
+       lookup and every bench of such a cell crashes.
+     - critical
+     - Every finger is at least 0.42 um (``device.min_width``), stricter than the specification.
+     - Template check case with a 0.41 um finger fails. The model-lookup deck itself is not written.
+   * - 2
+     - One implant profile for all cells leaves the tap with p+ over its n tap, so no well tie is
+       extracted.
+     - critical
+     - One implant profile per kind of cell. The tap keeps the logic implant in a band at each rail.
+     - Template check case of a tap drawn to the logic profile fails. ``signoff run`` abutment of
+       jv_tap_1 with every row cell in every flip passes. Routed LVS: ``javot:routed``.
+   * - 3
+     - The 2.38 um row leaves 1.315 um for one n and one p finger, so balanced cells grow past the
+       kit's widths.
+     - serious
+     - Margins in the rule table, fold plan and site count per cell in the template note. jv_nand2_1
+       keeps the inverter's ratio at half drive and stays at three sites.
+     - Template check case with diffusion 0.23 um from the edge fails. Abutment of two flipped rows
+       passes in ``signoff run``.
+   * - 4
+     - The ring width with equal rise and fall times (Wp = 1.34 um) gives an FO4 delay skew of 13%
+       at tt and 16% at ss.
+     - serious
+     - The library inverter is sized for equal FO4 delay (Wp = 1.0 um). The sizing study records
+       both widths.
+     - Schematic FO4 sweep in the template note. Extracted study and bench: ``plan:study:sizing``,
+       ``plan:bench:balance``.
+   * - 5
+     - Halving a folded pfet leaves a 0.335 um finger with no model, so the fault copy crashes.
+     - serious
+     - The patch removes one of the two 0.5 um pfet fingers of jv_inv_1.
+     - ``plan:fault:inv_half_pfet``.
+   * - 6
+     - GDS is not committed, so a fault patch on a layout script leaves the old GDS in the copy.
+     - serious
+     - Each ``[[fault]]`` has a ``build`` step that remakes what its patch touches.
+     - No fault is entered yet (``plan:fault:*``).
+   * - 7
+     - A current source on a misspelt or merged net makes a floating node, and the injection lands
+       nowhere.
+     - serious
+     - The upset bench reads labelled storage nets from the extracted netlist and fails on a
+       missing one, and checks its bisection bracket.
+     - ``plan:bench:upset``.
+   * - 8
+     - Seven ring stages plus a separate enable NAND make eight inversions, and the ring latches.
+     - critical
+     - The enable NAND is one of the seven stages.
+     - ``plan:bench:ring``.
+   * - 9
+     - A ring enabled from t = 0 can sit at its DC point, and failed crossings near the lowest
+       supply void the figures sharing a deck.
+     - serious
+     - The enable rises after t = 0. The supply sweep is a bench of its own with windows scaled
+       from the previous period.
+     - ``plan:bench:vmin``.
+   * - 10
+     - In an inverting chain the width changes alternate in sign and cancel, so a 10 ps Liberty
+       error moves the figure by 0.3 ps.
+     - serious
+     - Every stage output is probed and each change signed by its position.
+     - ``plan:bench:chain``, ``plan:fault:liberty_inv_rise``.
+   * - 11
+     - jv_maj3_1's delay depends on the side state, and an arc without ``when`` misses the chain
+       bound by 5 to 26 ps.
+     - serious
+     - An arc per side state with a ``when`` condition, and case analysis in the lookup.
+     - ``plan:liberty:tt``, ``plan:liberty:ss``, ``plan:bench:chain``.
+   * - 12
+     - Writers that put views straight into the committed paths make ``rebuilt`` compare a file
+       with itself.
+     - critical
+     - Writers output to ``build/views/``. ``make views`` copies them and CI never runs it.
+     - ``signoff run`` rebuilt pairs every committed LEF with its built twin. Moving one pin of
+       jv_inv_1 without ``make views`` failed rebuilt on its LEF (one run, by hand).
+   * - 13
+     - ``tapcell -distance D`` gives a pitch of D only in the outer rows and 2D in the others.
+     - serious
+     - The rule table states the tapcell distance (14 um) and the in-row pitch it gives (28 um).
+     - ``plan:check:taps``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The tap check compared a diffusion's distance to its nearest tap with the 28 um row pitch,
+       so a pfet 20 um from the first tap of an outer row passed where the limit is 15 um.
+     - serious
+     - The rule table holds ``taps.max_diffusion_distance`` = 15 um apart from the pitch, and the
+       tap check judges against it, with its unit case just past 15 um.
+     - The check is not built yet: ``plan:check:taps``.

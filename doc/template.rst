@@ -1,0 +1,133 @@
+Row template
+============
+
+The javot row is seven horizontal tracks of 0.34 um, 2.38 um in all, against the 2.72 um of the kit's
+sky130_fd_sc_hd row. Every number below is held once, in ``tech/rules.toml``. The cell scripts, the
+LEF writer and the template check read it from there.
+
+Template
+--------
+
+============================  ==========================================================
+item                          value
+============================  ==========================================================
+row height                    2.38 um, 7 x 0.34 um
+site                          ``jv_7t``, 0.46 x 2.38 um, class CORE, symmetry Y
+cell width                    a whole number of sites
+power rails                   met1, 0.48 um wide, centred on the bottom (VGND) and top
+                              (VPWR) edges, full cell width
+rail contacts                 li1 strip 0.17 um wide under each rail, mcon on the 0.46 um
+                              pitch, offset 0.23 um
+horizontal tracks             li1 and met1, pitch 0.34 um, offset 0.17 um
+vertical tracks               li1 and met2, pitch 0.46 um, offset 0.23 um
+signal pins                   li1, each covering at least one track crossing
+devices                       nfet_01v8 and pfet_01v8, L = 0.15 um, every finger at least
+                              0.42 um wide
+body pins                     VPB on the nwell and VNB on the substrate, as in the kit
+============================  ==========================================================
+
+The specification allows nfets down to 0.36 um. The kit's models have no nfet_01v8 bin under
+0.42 um at L = 0.15 um, so ngspice stops on such a device, and the rule table sets 0.42 um for
+every finger of either kind.
+
+Vertical budget
+---------------
+
+Poly ends 0.13 um past the diffusion (poly.8) and must keep half of poly.2 (0.105 um) from the
+shared rail edge, so diffusion starts 0.235 um from the top and bottom edges. The gate contacts sit
+between the n and p diffusion, 0.19 um from each (licon.14), which takes 0.595 um. That leaves
+1.315 um of diffusion height for one n and one p finger.
+
+===========================  ==============  =========================================
+edge                         y (um)          reason
+===========================  ==============  =========================================
+n diffusion, lowest edge     0.235           poly.8 + half of poly.2
+n diffusion, highest edge    0.655           one 0.42 um finger
+gate contact centre          0.95            licon.14 from both diffusions
+p diffusion, lowest edge     1.25            0.595 um over the n diffusion
+p diffusion, highest edge    2.145           2.38 - 0.235
+===========================  ==============  =========================================
+
+The n region is one finger high. Its li1 therefore carries one contact level and no second route
+over the diffusion, which decides the NAND2 below.
+
+Implant profiles
+----------------
+
+Each kind of cell has a fixed profile. Implants and nwell run 0.19 um past the rail edges, as the
+kit's do, so that flipped rows merge. A tap needs the opposite implants inside, and keeps a band of
+the logic profile at each rail, so a flipped neighbour meets the same implant at the shared edge.
+
+=======  ===========================  ===========================  =========================
+layer    logic                        tap                          fill
+=======  ===========================  ===========================  =========================
+nwell    1.03 to 2.57                 1.03 to 2.57                 1.03 to 2.57
+nsdm     -0.19 to 0.78                -0.19 to 0.19, 1.505 to 2.19  none
+psdm     1.125 to 2.57                0.19 to 1.505, 2.19 to 2.57  none
+81/4     0 to 2.38                    0 to 2.38                    0 to 2.38
+=======  ===========================  ===========================  =========================
+
+The nwell edge is 0.375 um over the n diffusion (difftap.9 asks 0.34) and 0.22 um under the p
+diffusion (difftap.8 asks 0.18). nwell runs 0.19 um past both sides of every cell.
+
+The substrate tie of the tap must hold 0.07011 um\ :sup:`2` (psd.10b) in one 0.17 um column, so it
+is 0.585 um tall, and its psdm has to reach 1.03 um. That is closer than psd.2 (0.38 um) to the
+logic psdm, so the tap's psdm is carried on to 1.505 um, where it overlaps the logic psdm of a
+neighbour by 0.38 um and the two merge into one shape. The tap's nsdm starts at the same height.
+This departs from the plan, which kept the tap implants 0.38 um clear of the logic ones, because a
+one-site tap with that gap has too small a substrate tie.
+
+Taps
+----
+
+Row cells have no taps of their own. ``jv_tap_1`` ties the nwell to VPWR and the substrate to VGND.
+The block places it with ``tapcell -distance 14``, which puts a tap every 28 um in each row,
+staggered between rows. Every diffusion must lie less than 15 um from a tap of its own well
+(``taps.max_diffusion_distance``), and that distance, not the 28 um row pitch, is the limit that the
+tap check will judge.
+
+Fold plans
+----------
+
+Sizes come from a schematic FO4 sweep (``make study``, deck ``study/fo4_sweep.sp``): a driver of the
+same cell into four copies, Wn = 0.42 um.
+
+====================  ===================  ===============  =================
+pfet width (um)       jv_inv_1 skew, tt    skew, ss         note
+====================  ===================  ===============  =================
+0.5                   +17.2%               +11.2%           half width
+0.84                  +3.3%                +1.2%            one finger
+1.0                   +0.2%                -0.8%            chosen
+1.2                   -2.7%                -2.1%
+====================  ===================  ===============  =================
+
+jv_inv_1 takes Wp = 1.0 um, the width of equal FO4 delays at tt, which is also within 1% at ss. It
+does not fit one finger (0.895 um at most), so it is two fingers of 0.5 um on both sides of the
+output contact, and the n finger sits under the first gate only.
+
+The paper's method keeps the inverter's p to n ratio and counts the series stack. For jv_nand2_1
+this asks for either 0.84 um series nfets with 1.0 um pfets, or 0.42 um nfets with 0.5 um pfets at
+half the drive. The first needs two folded n stacks and their middle node routed over a 0.42 um
+diffusion, which has room for one li1 level only, so we took the second. The sweep then shows the
+input next to ground (B) 18% slow to rise at 0.5 um, because the output also charges the stack's
+middle node. At 0.75 um both inputs are within 4%:
+
+====================  ==========  ==========  ==========  ==========
+NAND2 pfet width      A, tt       B, tt       A, ss       B, ss
+====================  ==========  ==========  ==========  ==========
+0.5 um                +8.9%       +18.3%      +7.1%       +14.7%
+0.75 um (chosen)      -2.8%       +3.9%       -2.0%       +2.8%
+====================  ==========  ==========  ==========  ==========
+
+These are schematic figures. The balance bench judges the extracted cells.
+
+============  =====================================================  =====  ==========  =======
+cell          fold                                                   sites  kit cell    sites
+============  =====================================================  =====  ==========  =======
+jv_inv_1      p 2 x 0.5 um (VPWR, Y, VPWR), n 1 x 0.42 um              3     inv_1         3
+jv_nand2_1    p 0.75 um each, one finger; n 0.42 um series stack       3     nand2_1       3
+jv_tap_1      substrate tie and well tie in one 0.17 um column         1     tapvpwrvgnd_1 1
+============  =====================================================  =====  ==========  =======
+
+None of the three is wider than the kit's cell of the same function, and each is 12.5% smaller in
+area because the row is lower.
