@@ -289,7 +289,7 @@ class InputTest(TemplateTest):
         path = cases.build("jv_inv_1", self.folder)
         cells = self.folder / "library.toml"
         cells.write_text("[[cell]]\nname = \"jv_inv_1\"\ninputs = [\"A\"]\noutputs = [\"Y\"]\n")
-        self.assert_fails("jv_inv_1", "bad or missing 'kind'", arguments=["--library", cells, path])
+        self.assert_fails("jv_inv_1", "lacks name, kind, inputs or outputs", arguments=["--library", cells, path])
 
 
 if __name__ == "__main__":
