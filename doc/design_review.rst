@@ -87,14 +87,17 @@ First review
        bound by 5 to 26 ps.
      - serious
      - An arc per side state with a ``when`` condition, and case analysis in the lookup.
-     - ``plan:liberty:tt``, ``plan:liberty:ss``, ``plan:bench:chain``.
+     - ``javot.characterize`` writes an arc per side state with ``when`` and a default arc with the
+       slowest entries, and a unit test reads them back. jv_maj3_1 itself is not drawn
+       (``plan:cell:jv_maj3_1``), and the chain bench is ``plan:bench:chain``.
    * - 12
      - Writers that put views straight into the committed paths make ``rebuilt`` compare a file
        with itself.
      - critical
      - Writers output to ``build/views/``. ``make views`` copies them and CI never runs it.
-     - ``signoff run`` rebuilt pairs every committed LEF with its built twin. Moving one pin of
-       jv_inv_1 without ``make views`` failed rebuilt on its LEF (one run, by hand).
+     - ``signoff run`` rebuilt pairs every committed LEF, Liberty and Verilog file with its built
+       twin. Moving one pin of jv_inv_1 without ``make views`` failed rebuilt on its LEF (one run,
+       by hand).
    * - 13
      - ``tapcell -distance D`` gives a pitch of D only in the outer rows and 2D in the others.
      - serious

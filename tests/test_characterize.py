@@ -1,0 +1,274 @@
+import math
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+from unittest import mock
+
+from javot import characterize, logic, rules
+from javot.characterize import CharacterizeError, Copy
+
+CASES = Path(__file__).resolve().parent / "cases"
+BUFFERS = CASES / "characterize_rc_buffer.spice"
+SESSION = CASES / "characterize_session.txt"
+VDD = 1.8
+BUFFER = {"inputs": ["A"], "outputs": ["Y"]}
+HAS_NGSPICE = shutil.which("ngspice") is not None
+
+
+def simulate(folder, lines):
+    """stdout of ngspice -b on a deck of the lines given, run in folder."""
+    (Path(folder) / "deck.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    if done.returncode:
+        raise AssertionError(f"ngspice exited with {done.returncode}: {done.stderr[-400:]}")
+    return done.stdout
+
+
+def arc(sense):
+    return logic.Arc("A", "Y", sense, ())
+
+
+def window_time(window, delay, slew=0):
+    """s at which the output crosses half supply, delay ns after the input's midpoint in window."""
+    start = characterize.FIRST_EDGE + (window - 1) * characterize.HALF_PERIOD
+    return (start + characterize.ramp(characterize.SLEWS[slew]) / 2 + delay) * 1e-9
+
+
+# MEASUREMENT PATH
+@unittest.skipUnless(HAS_NGSPICE, "ngspice is not on PATH")
+class MeasurementTest(unittest.TestCase):
+    """The 10k resistor into 0.1 pF gives RC = 1 ns."""
+
+    RC = 1.0
+    LOAD = 0.1
+
+    def measure(self, name, sense):
+        """{edge: (delay, transition, energy)} of one copy of the ideal buffer name."""
+        copy = Copy(0, name, arc=arc(sense), slew=0)
+        lines = characterize.instance(copy, BUFFER, characterize.ports(BUFFERS, name), {}, "A", {"Y": f"{self.LOAD}p"}, VDD)
+        deck = [f"* {name}", characterize.OPTIONS, f'.include "{BUFFERS}"', *lines,
+                characterize.source(copy, characterize.SLEWS[0], VDD), ".control",
+                f"tran 10p {characterize.END:.6g}n", *characterize.measures(copy, copy.arc, VDD), "quit", ".endc", ".end"]
+        with tempfile.TemporaryDirectory() as folder:
+            found = characterize.values(simulate(folder, deck))
+        edges = characterize.edges(copy.arc)
+        return edges, {edge: characterize.figures(found, copy, window, edge, self.LOAD, VDD) for window, edge in enumerate(edges, 1)}
+
+    def assert_edge(self, figures, energy):
+        delay, transition, internal = figures
+        self.assertAlmostEqual(delay, self.RC * math.log(2), delta=0.02 * self.RC * math.log(2))
+        self.assertAlmostEqual(transition, self.RC * math.log(4), delta=0.02 * self.RC * math.log(4))
+        self.assertAlmostEqual(internal, energy, delta=0.02 * self.LOAD * VDD ** 2)
+
+    def test_buffer_rises_then_falls(self):
+        edges, found = self.measure("rc_buffer", "positive_unate")
+        self.assertEqual(edges, ("rise", "fall"))
+
+        # the ideal source returns the load's charge to the supply on a fall
+        self.assert_edge(found["rise"], 0.0)
+        self.assert_edge(found["fall"], -self.LOAD * VDD ** 2)
+
+    def test_inverter_falls_then_rises(self):
+        edges, found = self.measure("rc_inverter", "negative_unate")
+        self.assertEqual(edges, ("fall", "rise"))
+        self.assert_edge(found["fall"], -self.LOAD * VDD ** 2)
+        self.assert_edge(found["rise"], 0.0)
+
+
+# EDGE BOOKKEEPING
+class CollectTest(unittest.TestCase):
+    """Window 1 is 30 ps and 40 ps, window 2 is 70 ps and 90 ps, so swapped edges show."""
+
+    CORNER = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
+
+    def found(self, copy):
+        return {
+            f"{copy.tag}_t1": window_time(1, 0.030, copy.slew), f"{copy.tag}_s1": 40e-12,
+            f"{copy.tag}_q1": -1e-14, f"{copy.tag}_l1": 0.0,
+            f"{copy.tag}_t2": window_time(2, 0.070, copy.slew), f"{copy.tag}_s2": 90e-12,
+            f"{copy.tag}_q2": -3e-14, f"{copy.tag}_l2": 0.0,
+            f"{copy.tag}_c1": -3.6e-15, f"{copy.tag}_c2": 5.4e-15,
+        }
+
+    def collect(self, name, slew=0):
+        entries = rules.library()
+        table_arc = logic.arcs(entries[name])[0]
+        copy = Copy(0, name, arc=table_arc, slew=slew, load=0)
+        leak = Copy(1, name, state=logic.states(entries[name])[0])
+        found = self.found(copy) | {"probe_cmin": 2e-15, f"probe_cmax_{name}": 1.5e-13, "i(vs1)": -2e-12}
+        result = characterize.collect(found, self.CORNER, [name], entries, [copy], [leak])[name]
+        return table_arc, result
+
+    def test_negative_unate_falls_in_first_window(self):
+        table_arc, result = self.collect("jv_inv_1")
+        tables = result["arcs"][table_arc]
+        self.assertEqual(table_arc.sense, "negative_unate")
+        self.assertAlmostEqual(tables["cell_fall"][0][0], 0.030, places=9)
+        self.assertAlmostEqual(tables["fall_transition"][0][0], 0.040, places=9)
+        self.assertAlmostEqual(tables["cell_rise"][0][0], 0.070, places=9)
+        self.assertAlmostEqual(tables["rise_transition"][0][0], 0.090, places=9)
+
+        # only the rising edge gives up the load's C V^2
+        self.assertAlmostEqual(tables["fall_power"][0][0], 1e-14 * VDD * 1e12, places=9)
+        self.assertAlmostEqual(tables["rise_power"][0][0], 3e-14 * VDD * 1e12 - 0.002 * VDD ** 2, places=9)
+
+    def test_positive_unate_rises_in_first_window(self):
+        table_arc, result = self.collect("jv_buf_2")
+        tables = result["arcs"][table_arc]
+        self.assertEqual(table_arc.sense, "positive_unate")
+        self.assertAlmostEqual(tables["cell_rise"][0][0], 0.030, places=9)
+        self.assertAlmostEqual(tables["rise_transition"][0][0], 0.040, places=9)
+        self.assertAlmostEqual(tables["cell_fall"][0][0], 0.070, places=9)
+        self.assertAlmostEqual(tables["fall_transition"][0][0], 0.090, places=9)
+
+    def test_capacitance_and_leakage(self):
+        _, result = self.collect("jv_inv_1", slew=characterize.CAPACITANCE_POINT[0])
+        self.assertAlmostEqual(result["capacitance"]["A"]["rise_capacitance"][0], 0.002, places=12)
+        self.assertAlmostEqual(result["capacitance"]["A"]["fall_capacitance"][0], 0.003, places=12)
+        self.assertAlmostEqual(result["leakage"][(("A", 0),)], 2e-12 * VDD * 1e9, places=12)
+        self.assertAlmostEqual(result["loads"][0], 0.002, places=15)
+
+
+# ENERGY
+class EnergyTest(unittest.TestCase):
+    """25 fC from the supply, 100 nA standing for 12 ns and 0.01 pF of load."""
+
+    def energy(self, window, edge):
+        copy = Copy(0, "jv_inv_1", arc=arc("negative_unate"), slew=0, load=0)
+        found = {f"k0_t{window}": window_time(window, 0.05), f"k0_s{window}": 50e-12,
+                 f"k0_q{window}": -25e-15, f"k0_l{window}": -100e-9}
+        return characterize.figures(found, copy, window, edge, 0.01, VDD)[2]
+
+    def test_rise_subtracts_load_energy(self):
+        self.assertAlmostEqual(self.energy(2, "rise"), (25e-15 - 1.2e-15) * VDD * 1e12 - 0.01 * VDD ** 2, places=12)
+
+    def test_fall_keeps_load_energy(self):
+        self.assertAlmostEqual(self.energy(1, "fall"), (25e-15 - 1.2e-15) * VDD * 1e12, places=12)
+
+
+# NGSPICE OUTPUT
+class LogTest(unittest.TestCase):
+    def setUp(self):
+        self.text = SESSION.read_text()
+        self.copy = Copy(0, "jv_inv_1", arc=arc("negative_unate"), slew=0, load=0)
+
+    def test_good_log(self):
+        found = characterize.values(self.text)
+        self.assertEqual(found["k0_s2"], 9.3e-11)
+        self.assertEqual(found["probe_cmax_jv_inv_1"], 1.78408e-13)
+        self.assertEqual(found["i(vs1)"], -1.83069e-12)
+        delay, transition, _ = characterize.figures(found, self.copy, 2, "rise", 0.002, VDD)
+        self.assertAlmostEqual(delay, 12.585 - (12.5 + characterize.ramp(0.01) / 2), places=9)
+        self.assertAlmostEqual(transition, 0.093, places=9)
+
+    def test_failed_measure(self):
+        line = " meas tran k0_t2 when v(o0_y)=0.9 rise=1 failed!"
+        text = self.text.replace("k0_t2               =  1.258500e-08", line)
+        with self.assertRaisesRegex(CharacterizeError, "k0_t2"):
+            characterize.values(text)
+
+    def test_error_line(self):
+        with self.assertRaisesRegex(CharacterizeError, "no such vector"):
+            characterize.values(self.text + "Error: no such vector i(vs7)\n")
+
+    def test_truncated_log(self):
+        found = characterize.values(self.text[:self.text.index("k0_t2")])
+        characterize.figures(found, self.copy, 1, "fall", 0.002, VDD)
+        with self.assertRaisesRegex(CharacterizeError, "k0_t2"):
+            characterize.figures(found, self.copy, 2, "rise", 0.002, VDD)
+
+    def test_non_numeric_value(self):
+        for word in ("1.2.3e-9", "nan", "inf"):
+            found = characterize.values(self.text.replace("1.258500e-08", word))
+            with self.assertRaisesRegex(CharacterizeError, "k0_t2"):
+                characterize.figures(found, self.copy, 2, "rise", 0.002, VDD)
+
+
+# NETLISTS
+class NetlistTest(unittest.TestCase):
+    def test_ports_in_netlist_order(self):
+        self.assertEqual(characterize.ports(BUFFERS, "rc_buffer"), ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+
+    def test_missing_netlist(self):
+        with self.assertRaisesRegex(CharacterizeError, "no extracted netlist"):
+            characterize.ports(CASES / "characterize_none.spice", "rc_buffer")
+
+    def test_no_such_subckt(self):
+        with self.assertRaisesRegex(CharacterizeError, "no .subckt rc_buff"):
+            characterize.ports(BUFFERS, "rc_buff")
+
+    def test_decks_without_extracted_netlist(self):
+        corner = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(characterize, "EXTRACTED", Path(folder) / "extracted"):
+            (Path(folder) / "extracted").mkdir()
+            with self.assertRaisesRegex(CharacterizeError, "jv_inv_1.spice: no extracted netlist"):
+                characterize.decks(corner, ["jv_inv_1"], rules.library(), Path(folder) / "work")
+            self.assertFalse((Path(folder) / "work").exists())
+
+
+# LEAST CANDIDATE
+@unittest.skipUnless(HAS_NGSPICE, "ngspice is not on PATH")
+class SmallestTest(unittest.TestCase):
+    def test_least_in_any_position(self):
+        for candidates in (["1.25e-13", "3.5e-13", "2e-13"], ["3.5e-13", "1.25e-13", "2e-13"], ["3.5e-13", "2e-13", "1.25e-13"]):
+            deck = ["* least candidate", ".control", *characterize.smallest("least", candidates),
+                    'echo "least = $&least"', "quit", ".endc", ".end"]
+            with tempfile.TemporaryDirectory() as folder:
+                found = characterize.values(simulate(folder, deck))
+            self.assertEqual(found["least"], 1.25e-13, candidates)
+
+
+# LOAD AXIS
+class LoadAxisTest(unittest.TestCase):
+    def test_ends_and_constant_ratio(self):
+        for cmin, cmax in ((0.0023365, 0.178408), (0.0023365, 0.123886), (0.0013, 0.11)):
+            axis = characterize.load_axis(cmin, cmax)
+            self.assertEqual(len(axis), characterize.LOAD_POINTS)
+            self.assertEqual((axis[0], axis[-1]), (cmin, cmax))
+            ratios = [later / earlier for earlier, later in zip(axis, axis[1:])]
+            for ratio in ratios:
+                self.assertAlmostEqual(ratio, (cmax / cmin) ** (1 / (characterize.LOAD_POINTS - 1)), places=12)
+
+    def test_just_inside_quarter_passes(self):
+        self.assertEqual(characterize.load_axis(0.0249, 0.1)[-1], 0.1)
+
+    def test_just_past_quarter_fails(self):
+        for cmin in (0.025, 0.0251):
+            with self.assertRaises(CharacterizeError):
+                characterize.load_axis(cmin, 0.1)
+
+    def test_reversed_or_empty_fails(self):
+        for cmin, cmax in ((0.1, 0.002), (0.0, 0.1), (-0.002, 0.1)):
+            with self.assertRaises(CharacterizeError):
+                characterize.load_axis(cmin, cmax)
+
+
+# CORNERS
+class CornerTest(unittest.TestCase):
+    def test_corners_by_name(self):
+        found = characterize.corners(CASES / "characterize_corners.toml")
+        self.assertEqual(sorted(found), ["ff_cold", "tt"])
+        self.assertEqual(found["ff_cold"]["temp"], -40)
+
+    def test_missing_file(self):
+        with self.assertRaises(CharacterizeError):
+            characterize.corners(CASES / "characterize_none.toml")
+
+    def test_no_corner(self):
+        with self.assertRaisesRegex(CharacterizeError, r"no \[\[corner\]\]"):
+            characterize.corners(CASES / "characterize_no_corner.toml")
+
+    def test_unnamed_corner(self):
+        with self.assertRaisesRegex(CharacterizeError, "name"):
+            characterize.corners(CASES / "characterize_unnamed_corner.toml")
+
+    def test_library_names(self):
+        self.assertEqual(characterize.library_name({"process": "tt", "temp": 25, "vdd": 1.8}), "javot__tt_025C_1v80")
+        self.assertEqual(characterize.library_name({"process": "ff", "temp": -40, "vdd": 1.95}), "javot__ff_n40C_1v95")
+        self.assertEqual(characterize.library_name({"process": "ss", "temp": 100, "vdd": 1.6}), "javot__ss_100C_1v60")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,164 @@
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+from javot import ROOT, liberty
+from javot.liberty import LibertyError
+from tests.cases import liberty_cells as cells
+
+SLEWS = [0.01, 0.05, 0.2]
+LOADS = [0.002, 0.01, 0.05]
+GOOD = [[0.02, 0.04, 0.10], [0.03, 0.05, 0.11], [0.05, 0.07, 0.13]]
+
+
+def changed(rows, slew, load, value):
+    copy = [list(line) for line in rows]
+    copy[slew][load] = value
+    return copy
+
+
+# TABLE CHECK
+class CheckTableTest(unittest.TestCase):
+    def test_good_table_passes(self):
+        liberty.check_table("cell/A->Y/cell_rise", SLEWS, LOADS, GOOD)
+
+    def test_flat_delay_row_passes(self):
+        liberty.check_table("cell/A->Y/cell_rise", SLEWS, LOADS, changed(GOOD, 0, 1, 0.02))
+
+    def test_index_out_of_order_fails(self):
+        for slews, loads in (([0.01, 0.2, 0.05], LOADS), (SLEWS, [0.002, 0.05, 0.01]), ([0.01, 0.01, 0.2], LOADS)):
+            with self.assertRaisesRegex(LibertyError, "rising order"):
+                liberty.check_table("cell/A->Y/cell_rise", slews, loads, GOOD)
+
+    def test_delay_falling_with_load_fails(self):
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            with self.assertRaisesRegex(LibertyError, "fall with load"):
+                liberty.check_table(f"cell/A->Y/{kind}", SLEWS, LOADS, changed(GOOD, 2, 2, 0.0699))
+
+    def test_energy_may_fall_with_load(self):
+        liberty.check_table("cell/A->Y/rise_power", SLEWS, LOADS, changed(GOOD, 2, 2, 0.0699))
+
+    def test_missing_entry_fails(self):
+        with self.assertRaisesRegex(LibertyError, "not measured"):
+            liberty.check_table("cell/A->Y/rise_power", SLEWS, LOADS, changed(GOOD, 1, 0, None))
+
+    def test_wrong_shape_fails(self):
+        for rows in (GOOD[:2], GOOD + [GOOD[-1]], [GOOD[0], GOOD[1][:2], GOOD[2]]):
+            with self.assertRaisesRegex(LibertyError, "rows for"):
+                liberty.check_table("cell/A->Y/cell_rise", SLEWS, LOADS, rows)
+
+
+# SLOWEST SIDE STATE
+class SlowestTest(unittest.TestCase):
+    def test_entrywise_maximum_in_either_order(self):
+        first = {kind: [[1.0, 4.0], [5.0, 2.0]] for kind in liberty.TABLES}
+        second = {kind: [[3.0, 2.0], [1.0, 6.0]] for kind in liberty.TABLES}
+        for tables in ([first, second], [second, first]):
+            found = liberty.slowest(tables)
+            self.assertEqual(found, {kind: [[3.0, 4.0], [5.0, 6.0]] for kind in liberty.TABLES})
+
+
+# ROUND TRIP
+class RoundTripTest(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.path = Path(folder.name) / "javot.lib"
+        self.results = cells.write(self.path, ["jv_nand2_1", "jv_maj3_1"])
+        self.text = self.path.read_text()
+
+    def assert_table(self, group, rows):
+        slews, loads, found = liberty.values_of(group)
+        self.assert_close([slews, loads] + found, [cells.SLEWS, cells.LOADS] + rows)
+
+    def assert_close(self, found, expected):
+        self.assertEqual([len(line) for line in found], [len(line) for line in expected])
+        for line, wanted in zip(found, expected):
+            for value, written in zip(line, wanted):
+                self.assertTrue(math.isclose(value, written, rel_tol=1e-5), (value, written))
+
+    def timing(self, cell, related):
+        groups = {group.name: group for group in liberty.read(self.path).all("cell")}
+        output = next(pin for pin in groups[cell].all("pin") if pin.get("direction") == "output")
+        return ([group for group in output.all("timing") if group.get("related_pin") == related],
+                [group for group in output.all("internal_power") if group.get("related_pin") == related])
+
+    def test_single_side_state_has_no_when(self):
+        timing, power = self.timing("jv_nand2_1", "A")
+        self.assertEqual((len(timing), len(power)), (1, 1))
+        self.assertIsNone(timing[0].get("when"))
+        self.assertEqual(timing[0].get("timing_sense"), "negative_unate")
+        (arc, tables), = [(arc, tables) for arc, tables in self.results["jv_nand2_1"]["arcs"].items() if arc.related == "A"]
+        for group in timing[0].groups + power[0].groups:
+            self.assert_table(group, tables[group.kind])
+
+    def test_side_states_give_when_arcs_and_slowest_default(self):
+        timing, power = self.timing("jv_maj3_1", "A")
+        found = {arc.when: tables for arc, tables in self.results["jv_maj3_1"]["arcs"].items() if arc.related == "A"}
+        self.assertEqual(sorted(found), ["!B&C", "B&!C"])
+        self.assertEqual(sorted(group.get("when") or "" for group in timing), ["", "!B&C", "B&!C"])
+        self.assertEqual(sorted(group.get("when") for group in power), ["!B&C", "B&!C"])
+        for group in timing:
+            condition = group.get("when")
+            self.assertEqual(group.get("sdf_cond"), condition)
+            for table in group.groups:
+                if condition:
+                    rows = found[condition][table.kind]
+                else:
+                    rows = [[max(pair) for pair in zip(*lines)] for lines in zip(*(one[table.kind] for one in found.values()))]
+                self.assert_table(table, rows)
+        for group in power:
+            for table in group.groups:
+                self.assert_table(table, found[group.get("when")][table.kind])
+
+    def test_pin_capacitance_takes_largest_in_either_order(self):
+        groups = {group.name: group for group in liberty.read(self.path).all("cell")}
+        for pin in groups["jv_maj3_1"].all("pin"):
+            if pin.get("direction") == "input":
+                self.assertEqual((pin.get("rise_capacitance"), pin.get("fall_capacitance"), pin.get("capacitance")),
+                                 ("0.0026", "0.003", "0.0028"), pin.name)
+
+    def test_truncated_file_fails(self):
+        for text in (self.text[:len(self.text) // 2], self.text.rstrip()[:-1]):
+            self.path.write_text(text)
+            with self.assertRaises(LibertyError):
+                liberty.read(self.path)
+
+    def test_unbalanced_braces_fail(self):
+        for text in (self.text + "}\n", self.text.replace("        }\n", "", 1)):
+            self.path.write_text(text)
+            with self.assertRaisesRegex(LibertyError, "unbalanced braces|not one whole library group"):
+                liberty.read(self.path)
+
+    def test_garbled_number_fails(self):
+        # the first table of the file is the first of jv_maj3_1 from A
+        self.path.write_text(self.text.replace('values ("0.', 'values ("x0.', 1))
+        timing, _ = self.timing("jv_maj3_1", "A")
+        with self.assertRaisesRegex(LibertyError, "no readable index or values"):
+            liberty.values_of(timing[0].groups[0])
+        liberty.values_of(timing[0].groups[1])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(LibertyError):
+            liberty.read(self.path.with_name("none.lib"))
+
+
+# COMMITTED LIBRARY
+class CommittedLibraryTest(unittest.TestCase):
+    def test_every_table_reads_back(self):
+        library = liberty.read(ROOT / "lib" / "javot__tt_025C_1v80.lib")
+        self.assertEqual(library.name, "javot__tt_025C_1v80")
+        count = 0
+        for cell in library.all("cell"):
+            for pin in cell.all("pin"):
+                for group in pin.all("timing") + pin.all("internal_power"):
+                    for table in group.groups:
+                        slews, loads, rows = liberty.values_of(table)
+                        self.assertEqual((len(slews), len(loads), len(rows)), (7, 7, 7))
+                        count += 1
+        self.assertGreater(count, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

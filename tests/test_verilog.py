@@ -1,0 +1,105 @@
+import re
+import tempfile
+import unittest
+from pathlib import Path
+
+from javot import liberty, rules, verilog
+from javot.verilog import VerilogError
+from tests.cases import liberty_cells as cells
+
+INDEX_1 = [0.1, 0.3]
+INDEX_2 = [1.0, 3.0, 5.0]
+ROWS = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0]]
+PATH = re.compile(r"^    (if \((.+)\) |ifnone )?\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);$", re.M)
+
+# transition a + b * load at every slew; the pin capacitance is (0.0026 + 0.003) / 2
+A, B = 0.04, 5.0
+CAPACITANCE = 0.0028
+FO4_LOAD = 4 * CAPACITANCE
+FO4_SLEW = A + B * FO4_LOAD
+
+
+def linear(kind, index, slew, load):
+    """Cell delays with distinct rise and fall; bilinear interpolation of them is exact."""
+    return {"cell_rise": 0.05 + 0.2 * slew + 4.0 * load, "cell_fall": 0.03 + 0.1 * slew + 3.0 * load,
+            "rise_transition": A + B * load, "fall_transition": A + B * load,
+            "rise_power": 0.001, "fall_power": 0.002}[kind]
+
+
+# LOOKUP
+class LookupTest(unittest.TestCase):
+    def test_exact_at_grid_points(self):
+        for row, slew in enumerate(INDEX_1):
+            for column, load in enumerate(INDEX_2):
+                self.assertEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, slew, load), ROWS[row][column])
+
+    def test_bilinear_inside(self):
+        # halfway on both axes of the first cell: (1 + 2 + 3 + 5) / 4
+        self.assertAlmostEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, 0.2, 2.0), 2.75, places=12)
+
+        # a quarter along the slew, three quarters along the second load step
+        low, high = 2.0 + 2.0 * 0.75, 5.0 + 4.0 * 0.75
+        self.assertAlmostEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, 0.15, 4.5), low + (high - low) * 0.25, places=12)
+
+    def test_linear_past_last_load(self):
+        self.assertAlmostEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, 0.1, 7.0), 6.0, places=12)
+        self.assertAlmostEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, 0.3, 7.0), 13.0, places=12)
+        self.assertAlmostEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, 0.2, 7.0), 9.5, places=12)
+
+    def test_linear_before_first_load(self):
+        self.assertAlmostEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, 0.1, 0.0), 0.5, places=12)
+
+    def test_single_point_axis_fails(self):
+        with self.assertRaises(VerilogError):
+            verilog.lookup([0.1], INDEX_2, [ROWS[0]], 0.1, 2.0)
+
+
+# MODELS
+class ModelTest(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = Path(folder.name) / "javot.lib"
+        cells.write(path, ["jv_nand2_1", "jv_maj3_1"], linear)
+        self.groups = {group.name: group for group in liberty.read(path).all("cell")}
+        self.entries = rules.library()
+
+    def paths(self, name):
+        return PATH.findall(verilog.model(self.entries[name], self.groups[name]))
+
+    def test_fo4_point_settles_on_own_transition(self):
+        group = self.groups["jv_nand2_1"]
+        pins = {pin.name: pin for pin in group.all("pin")}
+        timing = pins["Y"].all("timing")[0]
+        slew, load, _ = verilog.fo4_point(pins[timing.get("related_pin")], timing, group)
+        self.assertAlmostEqual(load, FO4_LOAD, places=12)
+        self.assertAlmostEqual(slew, FO4_SLEW, places=9)
+
+    def test_specify_gives_rise_then_fall(self):
+        rise = 0.05 + 0.2 * FO4_SLEW + 4.0 * FO4_LOAD
+        fall = 0.03 + 0.1 * FO4_SLEW + 3.0 * FO4_LOAD
+        found = self.paths("jv_nand2_1")
+        self.assertEqual([(head, related, output) for head, _, related, output, _, _ in found],
+                         [("", "A", "Y"), ("", "B", "Y")])
+        for *_, first, second in found:
+            self.assertAlmostEqual(float(first), rise, places=4)
+            self.assertAlmostEqual(float(second), fall, places=4)
+
+    def test_when_arcs_give_if_and_ifnone(self):
+        found = self.paths("jv_maj3_1")
+        heads = sorted((related, head.strip(), condition) for head, condition, related, _, _, _ in found)
+        self.assertEqual(heads[:3], [("A", "if (B&~C)", "B&~C"), ("A", "if (~B&C)", "~B&C"), ("A", "ifnone", "")])
+        self.assertEqual(len(found), 9)
+        self.assertEqual(sum(head == "ifnone " for head, *_ in found), 3)
+
+    def test_cell_missing_from_liberty_fails(self):
+        with self.assertRaisesRegex(VerilogError, "not in the tt Liberty"):
+            verilog.model(self.entries["jv_nor2_1"], self.groups.get("jv_nor2_1"))
+
+    def test_output_missing_from_liberty_fails(self):
+        with self.assertRaisesRegex(VerilogError, "no pin X"):
+            verilog.model(self.entries["jv_maj3_1"], self.groups["jv_nand2_1"])
+
+
+if __name__ == "__main__":
+    unittest.main()
