@@ -244,7 +244,12 @@ def decks(corner, cells, entries, folder):
     main.append(".end")
     control += ["source main.cir", "alterparam cmin = $value_cmin"]
     control += [f"alterparam cmax_{name} = $value_{name}" for name in cells]
-    control += ["reset", "op"]
+    control.append("reset")
+    # A failed alterparam would leave the default loads in place while the Liberty index states others.
+    for name in cells:
+        heaviest = next(copy for copy in tables if copy.cell == name and copy.load == LOAD_POINTS - 1)
+        control += [f"let simulated_{name} = @c{heaviest.index}_{heaviest.arc.output.lower()}[capacitance]", f"print simulated_{name}"]
+    control.append("op")
     control += [f"print i(vs{copy.index})" for copy in leaks]
     control += ["save " + " ".join(saved), f"tran 10p {END:.6g}n"]
     for copy in tables:
@@ -311,6 +316,9 @@ def collect(found, corner, cells, entries, tables, leaks):
     for name in cells:
         entry = entries[name]
         loads = load_axis(cmin, need(found, f"probe_cmax_{name}") * 1e12)
+        simulated = need(found, f"simulated_{name}") * 1e12
+        if abs(simulated - loads[-1]) > 1e-4 * loads[-1]:
+            raise CharacterizeError(f"{name}: the heaviest load simulated is {simulated:.6g} pF, not the {loads[-1]:.6g} pF of the index")
         results[name] = {"entry": entry, "slews": list(SLEWS), "loads": loads, "arcs": {}, "capacitance": {}, "leakage": {}}
     for copy in tables:
         result = results[copy.cell]

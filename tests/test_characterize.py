@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 import tempfile
 import unittest
@@ -14,7 +13,6 @@ BUFFERS = CASES / "characterize_rc_buffer.spice"
 SESSION = CASES / "characterize_session.txt"
 VDD = 1.8
 BUFFER = {"inputs": ["A"], "outputs": ["Y"]}
-HAS_NGSPICE = shutil.which("ngspice") is not None
 
 
 def simulate(folder, lines):
@@ -37,7 +35,6 @@ def window_time(window, delay, slew=0):
 
 
 # MEASUREMENT PATH
-@unittest.skipUnless(HAS_NGSPICE, "ngspice is not on PATH")
 class MeasurementTest(unittest.TestCase):
     """The 10k resistor into 0.1 pF gives RC = 1 ns."""
 
@@ -92,14 +89,21 @@ class CollectTest(unittest.TestCase):
             f"{copy.tag}_c1": -3.6e-15, f"{copy.tag}_c2": 5.4e-15,
         }
 
-    def collect(self, name, slew=0):
+    def collect(self, name, slew=0, simulated=1.5e-13):
         entries = rules.library()
         table_arc = logic.arcs(entries[name])[0]
         copy = Copy(0, name, arc=table_arc, slew=slew, load=0)
         leak = Copy(1, name, state=logic.states(entries[name])[0])
-        found = self.found(copy) | {"probe_cmin": 2e-15, f"probe_cmax_{name}": 1.5e-13, "i(vs1)": -2e-12}
+        found = self.found(copy) | {"probe_cmin": 2e-15, f"probe_cmax_{name}": 1.5e-13, f"simulated_{name}": simulated, "i(vs1)": -2e-12}
         result = characterize.collect(found, self.CORNER, [name], entries, [copy], [leak])[name]
         return table_arc, result
+
+    def test_simulated_load_off_the_index_fails(self):
+        self.collect("jv_inv_1", simulated=1.5e-13 * (1 + 0.9e-4))
+        with self.assertRaisesRegex(characterize.CharacterizeError, "heaviest load simulated"):
+            self.collect("jv_inv_1", simulated=1.5e-13 * (1 + 1.1e-4))
+        with self.assertRaisesRegex(characterize.CharacterizeError, "heaviest load simulated"):
+            self.collect("jv_inv_1", simulated=1e-13)
 
     def test_negative_unate_falls_in_first_window(self):
         table_arc, result = self.collect("jv_inv_1")
@@ -209,7 +213,6 @@ class NetlistTest(unittest.TestCase):
 
 
 # LEAST CANDIDATE
-@unittest.skipUnless(HAS_NGSPICE, "ngspice is not on PATH")
 class SmallestTest(unittest.TestCase):
     def test_least_in_any_position(self):
         for candidates in (["1.25e-13", "3.5e-13", "2e-13"], ["3.5e-13", "1.25e-13", "2e-13"], ["3.5e-13", "2e-13", "1.25e-13"]):
