@@ -3,6 +3,8 @@
 import re
 from pathlib import Path
 
+from . import logic
+
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 DELAY_TABLES = TABLES[:4]
 BODY_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
@@ -45,10 +47,6 @@ def table(kind, template, slews, loads, values, indent):
 def slowest(tables):
     """Entrywise maximum of several side states' tables."""
     return {kind: [[max(values) for values in zip(*lines)] for lines in zip(*(one[kind] for one in tables))] for kind in TABLES}
-
-
-def when(side):
-    return "&".join(pin if level else f"!{pin}" for pin, level in side)
 
 
 # HEADER
@@ -125,7 +123,7 @@ def logic_cell(name, result, rules):
     lines = [f'    cell ("{name}") {{', f"        area : {number(area(entry, rules))};",
              f"        cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};"]
     for state, watts in sorted(leakage.items()):
-        lines += ["        leakage_power () {", f'            when : "{when(state)}";', f"            value : {number(watts)};", "        }"]
+        lines += ["        leakage_power () {", f'            when : "{logic.condition(state)}";', f"            value : {number(watts)};", "        }"]
     lines += pg_pins(BODY_PINS)
     for pin in entry["inputs"]:
         found = result["capacitance"].get(pin)
@@ -146,7 +144,7 @@ def logic_cell(name, result, rules):
             for arc, tables in found:
                 for kind in TABLES:
                     check_table(f"{name}/{related}->{output}/{kind}", slews, loads, tables[kind])
-            conditional = [(when(arc.side), tables) for arc, tables in found] if len(found) > 1 else []
+            conditional = [(arc.when, tables) for arc, tables in found] if len(found) > 1 else []
             default = slowest([tables for _, tables in found])
             for condition, tables in conditional + [(None, default)]:
                 lines += ["            timing () {", f'                related_pin : "{related}";', f'                timing_sense : "{found[0][0].sense}";',

@@ -41,7 +41,12 @@ class Arc:
 
     @property
     def when(self):
-        return "&".join(pin if level else f"!{pin}" for pin, level in self.side)
+        return condition(self.side)
+
+
+def condition(levels):
+    """A Liberty condition such as 'A&!B' for ((pin, level), ...)."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels)
 
 
 def arcs(entry):

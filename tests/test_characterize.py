@@ -98,6 +98,11 @@ class CollectTest(unittest.TestCase):
         result = characterize.collect(found, self.CORNER, [name], entries, [copy], [leak])[name]
         return table_arc, result
 
+    def assert_windows(self, tables, first, second):
+        for edge, delay, transition in ((first, 0.030, 0.040), (second, 0.070, 0.090)):
+            self.assertAlmostEqual(tables[f"cell_{edge}"][0][0], delay, places=9)
+            self.assertAlmostEqual(tables[f"{edge}_transition"][0][0], transition, places=9)
+
     def test_simulated_load_off_the_index_fails(self):
         self.collect("jv_inv_1", simulated=1.5e-13 * (1 + 0.9e-4))
         with self.assertRaisesRegex(characterize.CharacterizeError, "heaviest load simulated"):
@@ -109,10 +114,7 @@ class CollectTest(unittest.TestCase):
         table_arc, result = self.collect("jv_inv_1")
         tables = result["arcs"][table_arc]
         self.assertEqual(table_arc.sense, "negative_unate")
-        self.assertAlmostEqual(tables["cell_fall"][0][0], 0.030, places=9)
-        self.assertAlmostEqual(tables["fall_transition"][0][0], 0.040, places=9)
-        self.assertAlmostEqual(tables["cell_rise"][0][0], 0.070, places=9)
-        self.assertAlmostEqual(tables["rise_transition"][0][0], 0.090, places=9)
+        self.assert_windows(tables, first="fall", second="rise")
 
         # only the rising edge gives up the load's C V^2
         self.assertAlmostEqual(tables["fall_power"][0][0], 1e-14 * VDD * 1e12, places=9)
@@ -122,10 +124,7 @@ class CollectTest(unittest.TestCase):
         table_arc, result = self.collect("jv_buf_2")
         tables = result["arcs"][table_arc]
         self.assertEqual(table_arc.sense, "positive_unate")
-        self.assertAlmostEqual(tables["cell_rise"][0][0], 0.030, places=9)
-        self.assertAlmostEqual(tables["rise_transition"][0][0], 0.040, places=9)
-        self.assertAlmostEqual(tables["cell_fall"][0][0], 0.070, places=9)
-        self.assertAlmostEqual(tables["fall_transition"][0][0], 0.090, places=9)
+        self.assert_windows(tables, first="rise", second="fall")
 
     def test_capacitance_and_leakage(self):
         _, result = self.collect("jv_inv_1", slew=characterize.CAPACITANCE_POINT[0])
