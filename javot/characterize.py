@@ -1,5 +1,3 @@
-"""Characterisation of the drawn row cells on their extracted netlists, one ngspice session per corner."""
-
 import argparse
 import concurrent.futures
 import dataclasses

@@ -1,5 +1,3 @@
-"""LEF abstracts, written from each cell's GDS and the rule table."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -104,6 +102,8 @@ def cell_lef(gds, entry):
             if mark.is_empty():
                 raise LefError(f"{gds}: label {text} on {layer} has no pin shape under it")
             shapes = metal[layer].interacting(mark)
+            if shapes.is_empty():
+                raise LefError(f"{gds}: pin {text} has no {layer} drawing under its pin shape")
             pins.setdefault(text, []).append((layer, shapes))
             covered[layer] += shapes
 

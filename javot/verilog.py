@@ -1,5 +1,3 @@
-"""Verilog models from the committed tt Liberty: function from the cell list, specify delays at the FO4 point."""
-
 import argparse
 import bisect
 import sys

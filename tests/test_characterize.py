@@ -1,4 +1,6 @@
 import math
+import os
+import re
 import subprocess
 import tempfile
 import unittest
@@ -11,6 +13,8 @@ from javot.characterize import CharacterizeError, Copy
 CASES = Path(__file__).resolve().parent / "cases"
 BUFFERS = CASES / "characterize_rc_buffer.spice"
 SESSION = CASES / "characterize_session.txt"
+KIT = CASES / "characterize_kit"
+EXTRACTED = CASES / "characterize_extracted"
 VDD = 1.8
 BUFFER = {"inputs": ["A"], "outputs": ["Y"]}
 
@@ -209,6 +213,125 @@ class NetlistTest(unittest.TestCase):
             with self.assertRaisesRegex(CharacterizeError, "jv_inv_1.spice: no extracted netlist"):
                 characterize.decks(corner, ["jv_inv_1"], rules.library(), Path(folder) / "work")
             self.assertFalse((Path(folder) / "work").exists())
+
+
+# DECK HEADER
+class HeaderTest(unittest.TestCase):
+    CORNER = {"name": "ss_hot", "process": "ss", "vdd": 1.6, "temp": 100}
+
+    def header(self, root):
+        with mock.patch.dict(os.environ, {"PDK_ROOT": str(root)}), mock.patch.object(characterize, "EXTRACTED", EXTRACTED):
+            return characterize.header(self.CORNER, ["jv_inv_1", "jv_nand2_1"], "javot probe at ss")
+
+    def test_models_and_corner(self):
+        self.assertEqual(self.header(KIT), [
+            "* javot probe at ss",
+            f'.lib "{KIT}/sky130A/libs.tech/combined/sky130.lib.spice" ss',
+            ".temp 100",
+            ".param vdd=1.6",
+            characterize.OPTIONS,
+            f'.include "{EXTRACTED}/jv_inv_1.spice"',
+            f'.include "{EXTRACTED}/jv_nand2_1.spice"',
+        ])
+
+    def test_kit_without_models_fails(self):
+        with self.assertRaisesRegex(CharacterizeError, "sky130.lib.spice: no such file"):
+            self.header(CASES)
+
+    def test_unset_pdk_root_fails(self):
+        with self.assertRaisesRegex(CharacterizeError, "PDK_ROOT is not set"):
+            self.header("")
+
+
+# SESSION DECKS
+# Transitions in ns at 0.1 and 0.2 pF. The least estimates are 0.26 pF for jv_inv_1 and 0.18333 pF for jv_nand2_1.
+PROBE_TRANSITIONS = {
+    ("jv_inv_1", "A", 1): (0.8, 1.2), ("jv_inv_1", "A", 2): (0.7, 1.2),
+    ("jv_nand2_1", "A", 1): (0.9, 1.4), ("jv_nand2_1", "A", 2): (0.6, 1.0),
+    ("jv_nand2_1", "B", 1): (1.0, 1.6), ("jv_nand2_1", "B", 2): (0.8, 1.3),
+}
+
+
+class DecksTest(unittest.TestCase):
+    """jv_inv_1 and jv_nand2_1 in one session, written from the stand-in netlists and kit."""
+
+    CORNER = {"name": "ss", "process": "ss", "vdd": VDD, "temp": 25}
+    MEASURE = re.compile(r"^meas tran k(\d+)_([a-z])([12]) (.*)$", re.M)
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        with mock.patch.dict(os.environ, {"PDK_ROOT": str(KIT)}), mock.patch.object(characterize, "EXTRACTED", EXTRACTED):
+            self.probes, self.tables, leaks = characterize.decks(
+                self.CORNER, ["jv_inv_1", "jv_nand2_1"], rules.library(), Path(folder.name))
+        self.session = (Path(folder.name) / "session.sp").read_text()
+        self.reference = int(re.search(r"^let cmin = abs\(k(\d+)_c1\)", self.session, re.M)[1])
+        self.measures = self.MEASURE.findall(self.session)
+
+    def test_charge_only_on_capacitance_copies(self):
+        expected = {copy.index for copy in self.tables if (copy.slew, copy.load) == characterize.CAPACITANCE_POINT}
+        self.assertEqual(len(expected), 3)
+        charged = {int(index) for index, kind, _, _ in self.measures if kind == "c"}
+        self.assertEqual(charged, expected | {self.reference})
+        for index, kind, _, rest in self.measures:
+            if kind == "c":
+                self.assertTrue(rest.startswith(f"integ i(vi{index}) "), rest)
+        saved = re.search(r"^save (.+)$", self.session, re.M)[1]
+        self.assertEqual({int(index) for index in re.findall(r"i\(vi(\d+)\)", saved)}, expected)
+
+    def test_control_lines_in_own_window(self):
+        copies = [copy.index for copy in self.probes + self.tables] + [self.reference]
+        names = [(int(index), kind, int(window)) for index, kind, window, _ in self.measures]
+        self.assertEqual(len(names), len(set(names)))
+        found = {(index, kind, window) for index, kind, window in names if kind in "ql"}
+        self.assertEqual(found, {(index, kind, window) for index in copies for kind in "ql" for window in (1, 2)})
+        for index, kind, window, rest in self.measures:
+            start = characterize.FIRST_EDGE + (int(window) - 1) * characterize.HALF_PERIOD
+            stop = start + characterize.HALF_PERIOD
+            if kind in "qc":
+                span = re.search(r" from=([\d.]+)n to=([\d.]+)n$", rest)
+                self.assertEqual((float(span[1]), float(span[2])), (start, stop), f"k{index}_{kind}{window}")
+            elif kind == "l":
+                at = float(re.search(r" at=([\d.]+)n$", rest)[1])
+                self.assertTrue(start < at < stop, f"k{index}_{kind}{window} at {at} ns")
+
+    def test_cmax_from_own_probe_copies(self):
+        estimates, pending = {}, None
+        for line in self.session.splitlines():
+            if match := re.match(r"let candidate = (.+)$", line):
+                pending = match[1]
+            elif match := re.match(r"if candidate < cmax_(\w+)$", line):
+                estimates[match[1]].append(pending)
+            elif (match := re.match(r"let cmax_(\w+) = (.+)$", line)) and match[2] != "candidate":
+                estimates[match[1]] = [match[2]]
+        self.assertEqual(sorted(estimates), ["jv_inv_1", "jv_nand2_1"])
+        probes = {copy.index: copy for copy in self.probes}
+        for name, expressions in estimates.items():
+            used = set()
+            for expression in expressions:
+                pair = [probes[int(index)] for index in set(re.findall(r"\bk(\d+)_", expression))]
+                self.assertEqual({copy.cell for copy in pair}, {name}, expression)
+                self.assertEqual(len({copy.arc for copy in pair}), 1, expression)
+                self.assertEqual(sorted(copy.probe for copy in pair), list(characterize.PROBE_LOADS), expression)
+                used |= {copy.index for copy in pair}
+            self.assertEqual(used, {copy.index for copy in self.probes if copy.cell == name})
+
+    def test_cmax_extrapolates_to_max_transition(self):
+        values = {}
+        for copy in self.probes:
+            for window in (1, 2):
+                light, heavy = PROBE_TRANSITIONS[(copy.cell, copy.arc.related, window)]
+                values[f"{copy.tag}_s{window}"] = light if copy.probe == characterize.PROBE_LOADS[0] else heavy
+        lines = self.session.splitlines()
+        start = next(at for at, line in enumerate(lines) if line.startswith("let cmax_"))
+        stop = lines.index('echo "probe_cmin = $&cmin"')
+        block = [line for line in lines[start:stop] if not line.startswith("meas ")]
+        deck = ["* cmax from probe transitions", ".control", *(f"let {name} = {value}e-9" for name, value in values.items()),
+                *block, *(line for line in lines if line.startswith('echo "probe_cmax_')), "quit", ".endc", ".end"]
+        with tempfile.TemporaryDirectory() as folder:
+            found = characterize.values(simulate(folder, deck))
+        self.assertAlmostEqual(found["probe_cmax_jv_inv_1"], 0.26e-12, delta=1e-17)
+        self.assertAlmostEqual(found["probe_cmax_jv_nand2_1"], (0.2 - 0.1 / 6) * 1e-12, delta=1e-17)
 
 
 # LEAST CANDIDATE

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import re
 import tempfile
 import unittest
@@ -10,6 +12,7 @@ from tests.cases import liberty_cells as cells
 INDEX_1 = [0.1, 0.3]
 INDEX_2 = [1.0, 3.0, 5.0]
 ROWS = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0]]
+CASES = Path(__file__).resolve().parent / "cases"
 PATH = re.compile(r"^    (if \((.+)\) |ifnone )?\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);$", re.M)
 
 # transition a + b * load at every slew; the pin capacitance is (0.0026 + 0.003) / 2
@@ -99,6 +102,41 @@ class ModelTest(unittest.TestCase):
     def test_output_missing_from_liberty_fails(self):
         with self.assertRaisesRegex(VerilogError, "no pin X"):
             verilog.model(self.entries["jv_maj3_1"], self.groups["jv_nand2_1"])
+
+
+# COMMAND
+class MainTest(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
+
+    def main(self, *cells, source=CASES / "verilog_inv.lib"):
+        error = io.StringIO()
+        with contextlib.redirect_stderr(error):
+            status = verilog.main(["--liberty", str(source), "--out", str(self.folder), *cells])
+        return status, error.getvalue()
+
+    def test_writes_one_model(self):
+        self.assertEqual(self.main("jv_inv_1"), (0, ""))
+        self.assertEqual([path.name for path in self.folder.iterdir()], ["jv_inv_1.v"])
+        self.assertEqual((self.folder / "jv_inv_1.v").read_text(), (CASES / "verilog_jv_inv_1.v").read_text())
+
+    def test_cell_not_in_list_fails(self):
+        status, error = self.main("jv_none_1")
+        self.assertEqual(status, 1)
+        self.assertIn("jv_none_1 is not in cells/library.toml", error)
+
+    def test_cell_not_in_liberty_fails(self):
+        status, error = self.main("jv_inv_1", "jv_nand2_1")
+        self.assertEqual(status, 1)
+        self.assertIn("jv_nand2_1 is not in the tt Liberty", error)
+
+    def test_missing_liberty_fails(self):
+        status, error = self.main("jv_inv_1", source=CASES / "verilog_none.lib")
+        self.assertEqual(status, 1)
+        self.assertIn("verilog_none.lib", error)
+        self.assertFalse((self.folder / "jv_inv_1.v").exists())
 
 
 if __name__ == "__main__":

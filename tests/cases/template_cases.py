@@ -1,5 +1,3 @@
-"""Planted layouts for the template check, mostly real cells with one thing changed."""
-
 import re
 import runpy
 import sys
@@ -130,6 +128,39 @@ def drop_label(text):
         for shape in list(shapes.each()):
             if shape.is_text() and shape.text_string == text:
                 shapes.erase(shape)
+    return change
+
+
+def pin_under(layout, cell, text):
+    """The li1 label shape text and the li1 pin box under it."""
+    label = next(shape for shape in cell.shapes(layer(layout, "li1_label")).each()
+                 if shape.is_text() and shape.text_string == text)
+    point = db.Point(label.text_pos.x, label.text_pos.y)
+    return label, next(polygon.bbox() for polygon in region(layout, cell, "li1_pin").each() if polygon.bbox().contains(point))
+
+
+def label_off_pin(text, distance):
+    """Moves a li1 label to distance database units right of its pin shape."""
+    def change(layout, cell):
+        label, box = pin_under(layout, cell, text)
+        label.text = db.Text(text, db.Trans(box.right + distance, label.text_pos.y))
+    return change
+
+
+def bare_pin(text):
+    """Erases the li1 drawing under the pin shape of a label."""
+    def change(layout, cell):
+        _, box = pin_under(layout, cell, text)
+        shapes = cell.shapes(layer(layout, "li1"))
+        for shape in list(shapes.each()):
+            if shape.bbox().overlaps(box):
+                shapes.erase(shape)
+    return change
+
+
+def clear(name):
+    def change(layout, cell):
+        cell.shapes(layer(layout, name)).clear()
     return change
 
 
