@@ -11,10 +11,12 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := build/views/javot__tt_025C_1v80.lib build/views/javot__ss_025C_1v80.lib
 VERILOG := $(CELLS:%=build/views/%.v)
 
-.PHONY: all gds lef extract liberty verilog views check test study clean
+BENCHES := build/views/balance.sp
+
+.PHONY: all gds lef extract liberty verilog benches views check test study schematic-sweep clean
 .DELETE_ON_ERROR:
 
-all: gds lef extract liberty verilog
+all: gds lef extract liberty verilog benches
 
 # LAYOUT
 gds: $(GDS)
@@ -54,8 +56,15 @@ verilog: $(VERILOG)
 $(VERILOG) &: lib/javot__tt_025C_1v80.lib javot/verilog.py javot/liberty.py cells/library.toml | build/views
 	$(PYTHON) -m javot.verilog
 
+# BENCH DECKS
+benches: $(BENCHES)
+
+build/views/balance.sp: benches/balance.py javot/logic.py cells/library.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | build/views
+	$(PYTHON) -m benches.balance deck $@
+
 # Copies the built views over the committed ones; CI never runs this.
 views: all
+	cp $(BENCHES) benches/
 	cp $(LIBERTY) lib/
 	$(MAKE) verilog
 	for cell in $(CELLS); do cp build/views/$$cell.lef build/views/$$cell.v cells/$$cell/; done
@@ -70,7 +79,11 @@ test: all check
 	signoff run signoff/javot.toml
 
 # STUDIES
-study: | build/study
+# The sizing study extracts jv_inv_1 at six pfet widths and runs four corners; it rewrites doc/sizing.rst.
+study: all
+	$(PYTHON) -m study.sizing
+
+schematic-sweep: | build/study
 	for corner in $(CORNERS); do \
 	  sed "s/^\(\.lib .*\) tt$$/\1 $$corner/" study/fo4_sweep.sp > build/study/fo4_$$corner.sp; \
 	  (cd build/study && ngspice -b fo4_$$corner.sp > fo4_$$corner.out 2>&1); \

@@ -43,20 +43,25 @@ First review
      - The ring width with equal rise and fall times (Wp = 1.34 um) gives an FO4 delay skew of 13%
        at tt and 16% at ss.
      - serious
-     - The library inverter is sized for equal FO4 delay (Wp = 1.0 um). The sizing study records
-       both widths.
-     - Schematic FO4 sweep in the template note. Extracted study and bench: ``plan:study:sizing``,
-       ``plan:bench:balance``.
+     - The library inverter is sized for equal FO4 delay on its extracted layout (Wp = 2 x 0.6 um).
+       The sizing study records both widths.
+     - ``make study`` (sizing note): on the extracted layout the ring balances at 0.69 um per
+       finger at tt and 0.65 um at ss, and the FO4 chain at 0.59 and 0.63 um. The failing case did
+       not reproduce there: at 0.7 um the FO4 skew is -5.5% at tt and -3.1% at ss. The balance
+       bench in ``signoff run`` gives jv_inv_1 0.6% at tt and 1.2% at ss, and jv_nand2_1 4.2% and
+       2.8%.
    * - 5
      - Halving a folded pfet leaves a 0.335 um finger with no model, so the fault copy crashes.
      - serious
-     - The patch removes one of the two 0.5 um pfet fingers of jv_inv_1.
-     - ``plan:fault:inv_half_pfet``.
+     - The patch removes one of the two 0.6 um pfet fingers of jv_inv_1, in layout and schematic.
+     - ``[[fault]]`` inv_half_pfet in ``signoff run``: caught by spec:balance_inv at 14.1% (tt) and
+       11.7% (ss), a figure and not an error.
    * - 6
      - GDS is not committed, so a fault patch on a layout script leaves the old GDS in the copy.
      - serious
      - Each ``[[fault]]`` has a ``build`` step that remakes what its patch touches.
-     - No fault is entered yet (``plan:fault:*``).
+     - inv_half_pfet's build step is ``make extract``, which redraws and re-extracts the patched
+       cell in the fault's copy. The other faults are ``plan:fault:*``.
    * - 7
      - A current source on a misspelt or merged net makes a floating node, and the injection lands
        nowhere.

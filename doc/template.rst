@@ -89,8 +89,10 @@ tap check will judge.
 Fold plans
 ----------
 
-Sizes come from a schematic FO4 sweep (``make study``, deck ``study/fo4_sweep.sp``): a driver of the
-same cell into four copies, Wn = 0.42 um.
+The first sizes came from a schematic FO4 sweep (``make schematic-sweep``, deck ``study/fo4_sweep.sp``):
+a driver of the same cell into four copies, Wn = 0.42 um. The schematic has no junction or wiring
+capacitance, and the sizing study on the extracted layout (``make study``, written to the sizing note)
+moved the inverter's balanced width.
 
 ====================  ===================  ===============  =================
 pfet width (um)       jv_inv_1 skew, tt    skew, ss         note
@@ -101,9 +103,9 @@ pfet width (um)       jv_inv_1 skew, tt    skew, ss         note
 1.2                   -2.7%                -2.1%
 ====================  ===================  ===============  =================
 
-jv_inv_1 takes Wp = 1.0 um, the width of equal FO4 delays at tt, which is also within 1% at ss. It
-does not fit one finger (0.895 um at most), so it is two fingers of 0.5 um on both sides of the
-output contact, and the n finger sits under the first gate only.
+jv_inv_1 takes Wp = 1.2 um, the width of equal FO4 delays on the extracted layout, centred between
+tt and ss. It does not fit one finger (0.895 um at most), so it is two fingers of 0.6 um on both sides
+of the output contact, and the n finger sits under the first gate only.
 
 The paper's method keeps the inverter's p to n ratio and counts the series stack. For jv_nand2_1
 this asks for either 0.84 um series nfets with 1.0 um pfets, or 0.42 um nfets with 0.5 um pfets at
@@ -124,7 +126,7 @@ These are schematic figures. The balance bench judges the extracted cells.
 ============  =====================================================  =====  ==========  =======
 cell          fold                                                   sites  kit cell    sites
 ============  =====================================================  =====  ==========  =======
-jv_inv_1      p 2 x 0.5 um (VPWR, Y, VPWR), n 1 x 0.42 um              3     inv_1         3
+jv_inv_1      p 2 x 0.6 um (VPWR, Y, VPWR), n 1 x 0.42 um              3     inv_1         3
 jv_nand2_1    p 0.75 um each, one finger; n 0.42 um series stack       3     nand2_1       3
 jv_tap_1      substrate tie and well tie in one 0.17 um column         1     tapvpwrvgnd_1 1
 ============  =====================================================  =====  ==========  =======

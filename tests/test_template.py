@@ -17,6 +17,7 @@ from javot.checks import template
 from tests.cases import template_cases as cases
 
 P_TOP = cases.RULES["budget"]["p_top"]
+INVERTER_P_BOTTOM = round(P_TOP - 0.6, 3)   # jv_inv_1's pfet fingers are 0.6 um
 HEIGHT = cases.RULES["row"]["height"]
 
 
@@ -86,16 +87,16 @@ class RealCellTest(TemplateTest):
 # DEVICES
 class DeviceTest(TemplateTest):
     def test_finger_of_041_fails(self):
-        path = self.case("jv_inv_1", cases.move_edge("diff", "bottom", P_TOP - 0.5, P_TOP - 0.41))
+        path = self.case("jv_inv_1", cases.move_edge("diff", "bottom", INVERTER_P_BOTTOM, P_TOP - 0.41))
         self.assert_fails("jv_inv_1", "device.min_width", "width 0.410", arguments=[path])
 
     def test_finger_of_042_passes(self):
-        self.assert_passes(self.case("jv_inv_1", cases.move_edge("diff", "bottom", P_TOP - 0.5, P_TOP - 0.42)))
+        self.assert_passes(self.case("jv_inv_1", cases.move_edge("diff", "bottom", INVERTER_P_BOTTOM, P_TOP - 0.42)))
 
     def test_narrowest_finger_reported_in_either_order(self):
         for n_width, p_width in ((0.40, 0.41), (0.41, 0.40)):
             path = self.case("jv_inv_1", cases.move_edge("diff", "top", 0.655, 0.235 + n_width),
-                             cases.move_edge("diff", "bottom", P_TOP - 0.5, P_TOP - p_width))
+                             cases.move_edge("diff", "bottom", INVERTER_P_BOTTOM, P_TOP - p_width))
             self.assert_fails("jv_inv_1", "device.min_width", "width 0.400", arguments=[path])
 
     def test_gate_of_016_fails(self):
@@ -136,11 +137,11 @@ class DiffusionTest(TemplateTest):
         self.assert_fails("jv_inv_1", "budget.n_top: n diffusion top 0.660, over 0.655", arguments=[path])
 
     def test_p_diffusion_under_p_bottom_fails(self):
-        path = self.case("jv_inv_1", cases.move_edge("diff", "bottom", 1.645, 1.245))
+        path = self.case("jv_inv_1", cases.move_edge("diff", "bottom", INVERTER_P_BOTTOM, 1.245))
         self.assert_fails("jv_inv_1", "budget.p_bottom: p diffusion bottom 1.245, under 1.25", arguments=[path])
 
     def test_p_diffusion_on_p_bottom_passes(self):
-        self.assert_passes(self.case("jv_inv_1", cases.move_edge("diff", "bottom", 1.645, 1.25)))
+        self.assert_passes(self.case("jv_inv_1", cases.move_edge("diff", "bottom", INVERTER_P_BOTTOM, 1.25)))
 
     def test_diffusion_past_left_side_fails(self):
         path = self.case("jv_inv_1", cases.move_edge("diff", "left", 0.135, 0.13))
@@ -210,7 +211,7 @@ class PinTest(TemplateTest):
 class SeveralFaultTest(TemplateTest):
     def test_two_faults_in_one_cell_both_reported(self):
         path = self.case("jv_inv_1", cases.lengthen_gate(0, 0.01),
-                         cases.move_edge("diff", "bottom", P_TOP - 0.5, P_TOP - 0.41))
+                         cases.move_edge("diff", "bottom", INVERTER_P_BOTTOM, P_TOP - 0.41))
         self.assert_fails("jv_inv_1", "device.length", "device.min_width", arguments=[path])
 
     def test_two_faulty_cells_reported_in_either_order(self):

@@ -1,6 +1,6 @@
 * jv_inv_1
 .SUBCKT jv_inv_1 A VGND VNB VPB VPWR Y
 *.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
-MP0 Y A VPWR VPB pfet_01v8 m=2 w=0.5 l=0.15
+MP0 Y A VPWR VPB pfet_01v8 m=2 w=0.6 l=0.15
 MN0 Y A VGND VNB nfet_01v8 m=1 w=0.42 l=0.15
 .ENDS jv_inv_1

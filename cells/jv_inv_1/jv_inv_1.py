@@ -1,11 +1,16 @@
-import sys
+import argparse
 
 from javot.draw import Cell
+
+parser = argparse.ArgumentParser()
+parser.add_argument("gds")
+parser.add_argument("--pfet-width", type=float, default=0.6, help="width of each of the two pfet fingers, um")
+options = parser.parse_args()
 
 cell = Cell("jv_inv_1", sites=3)
 
 # DEVICES
-p = cell.strip("p", 0.135, ["VPWR", "Y", "VPWR"], ["A", "A"], width=0.5)
+p = cell.strip("p", 0.135, ["VPWR", "Y", "VPWR"], ["A", "A"], width=options.pfet_width)
 n = cell.strip("n", 0.135, ["VGND", "Y"], ["A"], width=0.42)
 
 # GATE
@@ -24,4 +29,4 @@ output = cell.column(p.nodes[1], to=n.nodes[1].licons[0][0] - 0.08)
 cell.pin("A", "li1", *pad)
 cell.pin("Y", "li1", *output)
 cell.well_labels()
-cell.write(sys.argv[1])
+cell.write(options.gds)

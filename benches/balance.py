@@ -1,0 +1,278 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from javot import ROOT, characterize, liberty, logic, verilog
+from javot.rules import RuleError, library
+
+CELLS = ("jv_inv_1", "jv_nand2_1", "jv_maj3_1")
+KIT = {"jv_inv_1": "sky130_fd_sc_hd__inv_1", "jv_nand2_1": "sky130_fd_sc_hd__nand2_1", "jv_maj3_1": "sky130_fd_sc_hd__maj3_1"}
+FANOUT = 4
+EDGE = 0.1                          # ns, 0 to 100% ramp of the launch source
+RISE_AT = 0.5                       # ns
+FALL_AT = 2.5                       # ns
+STOP = 4.5                          # ns
+STEP = 5                            # ps; 20 ps moves the inverter skew by a point
+LIMIT = 10.0                        # %, the specification's bound, for the printed misses
+DECK = ROOT / "benches" / "balance.sp"
+CROSS_CHECK = "jv_inv_1"
+
+
+class BalanceError(Exception):
+    pass
+
+
+# ARCS
+def labelled(entry):
+    """(label, arc) for every arc of a cell: the switching pin, with the side state where a pin has several."""
+    arcs = logic.arcs(entry)
+    found = []
+    for arc in arcs:
+        name = arc.related.lower()
+        if sum(other.related == arc.related for other in arcs) > 1:
+            name += "_" + "".join(f"{pin.lower()}{level}" for pin, level in arc.side)
+        found.append((name, arc))
+    return found
+
+
+def drawn(entries):
+    return [name for name in CELLS if entries.get(name, {}).get("drawn")]
+
+
+def order(name):
+    """Port order of the cell's hand-written schematic."""
+    path = ROOT / "cells" / name / f"{name}.cdl"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise BalanceError(f"{path}: no schematic") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise BalanceError(f"{path}: no .SUBCKT {name}")
+    return match[1].split()
+
+
+# CHAIN
+def stage(instance, subckt, ports, entry, arc, net_in, net_out, supply):
+    nets = []
+    for port in ports:
+        if port in characterize.POWER_PORTS:
+            nets.append(supply)
+        elif port in characterize.GROUND_PORTS:
+            nets.append("0")
+        elif port == arc.related:
+            nets.append(net_in)
+        elif port in entry["inputs"]:
+            nets.append(supply if dict(arc.side)[port] else "0")
+        elif port == arc.output:
+            nets.append(net_out)
+        else:
+            raise BalanceError(f"{subckt}: port {port} is no pin, supply or body")
+    return f"x{instance} {' '.join(nets)} {subckt}"
+
+
+def chain(prefix, subckt, ports, entry, arc, probes=False):
+    """An FO4 chain for one arc: launch, shaping stage, driver, the cell under test and two load levels.
+
+    The cell under test (dut) has its own supply source, so its energy per cycle can be read."""
+    vdd = "vdd"
+    lines = [f"* {prefix}: {arc.related} to {arc.output}" + (f" with {logic.condition(arc.side)}" if arc.side else ""),
+             f"v{prefix}_launch {prefix}_launch 0 pwl(0 0 {RISE_AT}n 0 {RISE_AT + EDGE:.4g}n {{vdd}} "
+             f"{FALL_AT}n {{vdd}} {FALL_AT + EDGE:.4g}n 0)",
+             f"v{prefix}_dut {prefix}_vdut 0 {{vdd}}"]
+
+    def add(name, net_in, net_out, supply=vdd):
+        lines.append(stage(f"{prefix}_{name}", subckt, ports, entry, arc, net_in, net_out, supply))
+
+    # SHAPING STAGE AND DRIVER
+    add("shape", f"{prefix}_launch", f"{prefix}_n0")
+    add("driver", f"{prefix}_n0", f"{prefix}_in")
+    for copy in range(FANOUT - 1):
+        add(f"shape_load{copy}", f"{prefix}_n0", f"{prefix}_n0_{copy}")
+        add(f"side{copy}", f"{prefix}_in", f"{prefix}_side{copy}")
+
+    # CELL UNDER TEST AND LOADS
+    add("dut", f"{prefix}_in", f"{prefix}_out", f"{prefix}_vdut")
+    for first in range(FANOUT):
+        add(f"load{first}", f"{prefix}_out", f"{prefix}_l{first}")
+        for second in range(FANOUT):
+            add(f"load{first}_{second}", f"{prefix}_l{first}", f"{prefix}_l{first}_{second}")
+
+    # INPUT CAPACITANCE PROBE
+    if probes:
+        lines.append(f"v{prefix}_probe {prefix}_probe_in 0 pwl(0 0 {RISE_AT}n 0 {RISE_AT + EDGE:.4g}n {{vdd}})")
+        add("probe", f"{prefix}_probe_in", f"{prefix}_probe_out")
+    return lines
+
+
+def measures(prefix, arc, probes=False):
+    """tplh, tphl and the 20% to 80% times of the input and output of the cell under test; its input rises first."""
+    half, low, high = "{vdd*0.5}", "{vdd*0.2}", "{vdd*0.8}"
+    inp, out = f"v({prefix}_in)", f"v({prefix}_out)"
+    rising_out_on = "rise" if arc.sense == "positive_unate" else "fall"
+    falling_out_on = "fall" if arc.sense == "positive_unate" else "rise"
+    lines = [
+        f".meas tran {prefix}_tplh trig {inp} val={half} {rising_out_on}=1 targ {out} val={half} rise=1",
+        f".meas tran {prefix}_tphl trig {inp} val={half} {falling_out_on}=1 targ {out} val={half} fall=1",
+        f".meas tran {prefix}_slew_rise trig {inp} val={low} rise=1 targ {inp} val={high} rise=1",
+        f".meas tran {prefix}_slew_fall trig {inp} val={high} fall=1 targ {inp} val={low} fall=1",
+        f".meas tran {prefix}_out_rise trig {out} val={low} rise=1 targ {out} val={high} rise=1",
+        f".meas tran {prefix}_out_fall trig {out} val={high} fall=1 targ {out} val={low} fall=1",
+        f".meas tran {prefix}_charge integ i(v{prefix}_dut) from={RISE_AT - 0.25:.4g}n to={STOP - 0.1:.4g}n",
+    ]
+    if probes:
+        lines.append(f".meas tran {prefix}_probe_charge integ i(v{prefix}_probe) from={RISE_AT - 0.25:.4g}n to={FALL_AT - 0.1:.4g}n")
+    return lines
+
+
+def body(cells, entries, names=None, ports=None, probes=False, prefix=""):
+    """Element and measure lines of every arc of every cell; names maps a cell to the subcircuit used, ports to its port order."""
+    names, ports = names or {}, ports or {}
+    lines, meas = [], []
+    for cell in cells:
+        entry, order_of_ports = entries[cell], ports.get(cell) or order(cell)
+        for name, arc in labelled(entry):
+            tag = f"{prefix}{cell.removeprefix('jv_')}_{name}"
+            lines += chain(tag, names.get(cell, cell), order_of_ports, entry, arc, probes)
+            meas += measures(tag, arc, probes)
+    return lines, meas
+
+
+def deck(entries=None):
+    entries = entries or library()
+    cells = drawn(entries)
+    lines, meas = body(cells, entries)
+    return "\n".join([
+        "* FO4 rise and fall delay balance of the central logic cells",
+        "* Generated by python3 -m benches.balance deck from cells/library.toml; do not edit.",
+        "vsupply vdd 0 {vdd}", *lines, f".tran {STEP}p {STOP:.4g}n", *meas, ".end", ""])
+
+
+# FIGURES
+def read(text):
+    """{name: seconds or coulombs} of the deck's measures."""
+    try:
+        return characterize.values(text)
+    except characterize.CharacterizeError as error:
+        raise BalanceError(str(error)) from None
+
+
+def need(found, name):
+    value = found.get(name)
+    if value is None or not math.isfinite(value):
+        raise BalanceError(f"the run printed no {name}")
+    return value
+
+
+def skew(tplh, tphl):
+    """|tplh - tphl| over their mean, %."""
+    if tplh <= 0 or tphl <= 0:
+        raise BalanceError(f"delays {tplh:.4g} and {tphl:.4g} are not both positive")
+    return 100 * abs(tplh - tphl) / ((tplh + tphl) / 2)
+
+
+def figures(found, cells, entries):
+    """Each arc's delays and skew, and each cell's worst arc: {cell: (worst label, worst skew, [(label, tplh ps, tphl ps, skew)])}."""
+    result = {}
+    for cell in cells:
+        rows = []
+        for name, _ in labelled(entries[cell]):
+            prefix = f"{cell.removeprefix('jv_')}_{name}"
+            tplh, tphl = need(found, f"{prefix}_tplh") * 1e12, need(found, f"{prefix}_tphl") * 1e12
+            rows.append((name, tplh, tphl, skew(tplh, tphl)))
+        if not rows:
+            raise BalanceError(f"{cell} has no arc")
+        worst = max(rows, key=lambda row: row[3])
+        result[cell] = (worst[0], worst[3], rows)
+    return result
+
+
+# LIBERTY CROSS-CHECK
+def liberty_lookup(path, cell, slew_rise, slew_fall):
+    """Liberty figures of the cell's default arc at the chain's input edges and four of its own inputs, ns.
+
+    Returns {figure: value} for tplh, tphl, out_rise and out_fall, as the deck measures them."""
+    groups = {group.name: group for group in liberty.read(path).all("cell")}
+    if cell not in groups:
+        raise BalanceError(f"{path}: no cell {cell}")
+    pins = {pin.name: pin for pin in groups[cell].all("pin")}
+    entry = library()[cell]
+    related, output = entry["inputs"][0], entry["outputs"][0]
+    timing = [timing for timing in pins[output].all("timing") if timing.get("related_pin") == related and not timing.get("when")]
+    if len(timing) != 1:
+        raise BalanceError(f"{path}: {cell} has {len(timing)} default arcs from {related}")
+    tables = {table.kind: liberty.values_of(table) for table in timing[0].groups}
+    load = FANOUT * float(pins[related].get("capacitance"))
+    inverting = timing[0].get("timing_sense") == "negative_unate"
+    rise_input, fall_input = (slew_fall, slew_rise) if inverting else (slew_rise, slew_fall)
+    return {"tplh": verilog.lookup(*tables["cell_rise"], rise_input, load),
+            "tphl": verilog.lookup(*tables["cell_fall"], fall_input, load),
+            "out_rise": verilog.lookup(*tables["rise_transition"], rise_input, load),
+            "out_fall": verilog.lookup(*tables["fall_transition"], fall_input, load)}
+
+
+def corner_liberty():
+    """The committed Liberty of the corner that signoff runs."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise BalanceError("SIGNOFF_CORNER is not set")
+    corner = characterize.corners().get(name)
+    if corner is None or not corner.get("lib"):
+        raise BalanceError(f"corner {name} has no Liberty in signoff/javot.limits.toml")
+    return ROOT / corner["lib"][0]
+
+
+def report(text, entries, liberty_path=None):
+    """Lines of figures for signoff: every arc, each cell's worst, and the Liberty cross-check."""
+    found = read(text)
+    cells = drawn(entries)
+    lines = []
+    for cell, (worst, value, rows) in figures(found, cells, entries).items():
+        for name, tplh, tphl, arc_skew in rows:
+            lines += [f"{cell}_{name}_tplh_ps = {tplh:.3f}", f"{cell}_{name}_tphl_ps = {tphl:.3f}",
+                      f"{cell}_{name}_skew_pct = {arc_skew:.3f}"]
+        lines.append(f"{cell}_skew_pct = {value:.3f}")
+        lines.append(f"worst arc of {cell}: {worst}" + (f", a miss of the {LIMIT:g}% bound" if value > LIMIT else ""))
+    if liberty_path is not None and CROSS_CHECK in cells:
+        prefix = f"{CROSS_CHECK.removeprefix('jv_')}_a"
+        rise_input, fall_input = (need(found, f"{prefix}_slew_{edge}") * 1e9 for edge in ("rise", "fall"))
+        errors = []
+        for figure, table in liberty_lookup(liberty_path, CROSS_CHECK, rise_input, fall_input).items():
+            measured = need(found, f"{prefix}_{figure}") * 1e9
+            lines.append(f"{CROSS_CHECK}_liberty_{figure}_ps = {table * 1e3:.3f}")
+            errors.append(100 * abs(measured - table) / table)
+            lines.append(f"{CROSS_CHECK}_liberty_{figure}_error_pct = {errors[-1]:.3f}")
+        lines.append(f"{CROSS_CHECK}_liberty_error_pct = {max(errors):.3f}")
+    return lines
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches.balance")
+    commands = parser.add_subparsers(dest="command", required=True)
+    write = commands.add_parser("deck", help="write the bench deck")
+    write.add_argument("out", nargs="?", default=DECK)
+    post = commands.add_parser("post", help="figures from the run's log in $SIGNOFF_DIR")
+    post.add_argument("--log", help="default: $SIGNOFF_DIR/run.log")
+    options = parser.parse_args(argv)
+    try:
+        if options.command == "deck":
+            Path(options.out).write_text(deck())
+            return 0
+        log = Path(options.log) if options.log else Path(os.environ.get("SIGNOFF_DIR", "")) / "run.log"
+        try:
+            text = log.read_text()
+        except OSError:
+            raise BalanceError(f"{log}: no run log") from None
+        print("\n".join(report(text, library(), corner_liberty())))
+    except (BalanceError, RuleError, liberty.LibertyError, characterize.CharacterizeError, verilog.VerilogError) as error:
+        print(f"benches.balance: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
