@@ -1,5 +1,3 @@
-"""LEF abstracts, written from each cell's GDS and the rule table."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -10,6 +8,7 @@ from .rules import RuleError, library, load
 
 RULES = load()
 SIGNAL_LAYERS = ("li1", "met1")
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 DIRECTIONS = {"inputs": "INPUT", "outputs": "OUTPUT"}
 
 
@@ -119,14 +118,14 @@ def cell_lef(gds, entry):
         "BUSBITCHARS \"[]\" ;",
         "DIVIDERCHAR \"/\" ;",
         f"MACRO {name}",
-        "  CLASS CORE ;" if entry["kind"] != "tap" else "  CLASS CORE WELLTAP ;",
+        f"  CLASS {CLASSES.get(entry['kind'], 'CORE')} ;",
         f"  FOREIGN {name} ;",
         "  ORIGIN 0.000 0.000 ;",
         f"  SIZE {number(width)} BY {number(height)} ;",
         "  SYMMETRY X Y ;",
         f"  SITE {RULES['row']['site']} ;",
     ]
-    blocks = body_pins(layout, cell, width, rect) if entry["kind"] == "logic" else {}
+    blocks = body_pins(layout, cell, width, rect) if entry["kind"] != "tap" else {}
     for pin in pins:
         if pin in ("VGND", "VPWR"):
             header = ["    DIRECTION INOUT ;", f"    USE {'GROUND' if pin == 'VGND' else 'POWER'} ;", "    SHAPE ABUTMENT ;"]

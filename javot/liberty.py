@@ -1,5 +1,3 @@
-"""Liberty writing and reading for the javot libraries."""
-
 import re
 from pathlib import Path
 
@@ -167,10 +165,11 @@ def logic_cell(name, result, rules):
 
 
 def physical_cell(entry, rules):
-    """A tap or filler: area and rails, and never used by synthesis."""
+    """A tap or filler: area and supplies, and never used by synthesis. A tap ties its wells inside, so only a filler has body pins."""
     name = entry["name"]
+    supplies = ["VGND", "VPWR"] if entry["kind"] == "tap" else list(BODY_PINS)
     return [f'    cell ("{name}") {{', f"        area : {number(area(entry, rules))};", "        dont_touch : true;", "        dont_use : true;",
-            "        cell_leakage_power : 0;", *pg_pins(["VGND", "VPWR"]), "    }"]
+            "        cell_leakage_power : 0;", *pg_pins(supplies), "    }"]
 
 
 def library(name, corner, results, others, rules):

@@ -1,5 +1,3 @@
-"""Unit tests of the template check."""
-
 import contextlib
 import io
 import os
@@ -56,10 +54,11 @@ class TemplateTest(unittest.TestCase):
 # REAL CELLS
 class RealCellTest(TemplateTest):
     def test_real_cells_pass(self):
-        paths = [cases.build(name, self.folder) for name in ("jv_inv_1", "jv_nand2_1", "jv_tap_1")]
+        names = ("jv_inv_1", "jv_nand2_1", "jv_tap_1", "jv_fill_1", "jv_fill_2")
+        paths = [cases.build(name, self.folder) for name in names]
         status, lines = self.run_check(*paths)
         self.assertEqual(status, 0)
-        self.assertEqual(lines, ["PASS jv_inv_1", "PASS jv_nand2_1", "PASS jv_tap_1"])
+        self.assertEqual(lines, [f"PASS {name}" for name in names])
 
     def test_inverter_sits_on_every_diffusion_limit(self):
         path = cases.build("jv_inv_1", self.folder)
@@ -154,13 +153,13 @@ class DiffusionTest(TemplateTest):
         path = self.case("jv_inv_1", cases.add_box("tap", 0.3, 1.0, 0.5, 1.2))
         self.assert_fails("jv_inv_1", "layers.tap: 1 shape(s) in a logic cell", arguments=[path])
 
-    def test_fill_cell_passes(self):
-        path, cells = cases.fill(self.folder)
-        self.assert_passes("--library", cells, path)
-
     def test_fill_cell_with_poly_fails(self):
-        path, cells = cases.fill(self.folder, cases.add_box("poly", 0.155, 0.2, 0.305, 0.7))
-        self.assert_fails("jv_fill_1", "layers.poly: 1 shape(s) in a fill cell", arguments=["--library", cells, path])
+        path = self.case("jv_fill_1", cases.add_box("poly", 0.155, 0.2, 0.305, 0.7))
+        self.assert_fails("jv_fill_1", "layers.poly: 1 shape(s) in a fill cell", arguments=[path])
+
+    def test_fill_cell_with_diffusion_fails(self):
+        path = self.case("jv_fill_2", cases.add_box("diff", 0.3, 0.3, 0.6, 0.72))
+        self.assert_fails("jv_fill_2", "layers.diff: 1 shape(s) in a fill cell", arguments=[path])
 
 
 # TEMPLATE

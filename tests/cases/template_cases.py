@@ -1,5 +1,3 @@
-"""Planted layouts for the template check, mostly real cells with one thing changed."""
-
 import re
 import runpy
 import sys
@@ -8,18 +6,9 @@ from pathlib import Path
 import klayout.db as db
 
 from javot import ROOT, rules
-from javot.draw import RULES, Cell, units
+from javot.draw import RULES, units
 
 GARBLED_RULES = Path(__file__).with_name("garbled_rules.toml")
-FILL_ENTRY = """
-[[cell]]
-name = "jv_fill_1"
-kind = "fill"
-drawn = true
-sites = 1
-inputs = []
-outputs = []
-"""
 
 
 # BUILDING
@@ -46,17 +35,6 @@ def planted(name, folder, *changes):
         change(layout, cell)
     layout.write(str(path))
     return path
-
-
-def fill(folder, *changes):
-    """A one-site fill cell and a cell list that names it."""
-    cell = Cell("jv_fill_1", sites=1, kind="fill")
-    for change in changes:
-        change(cell.layout, cell.top)
-    path = cell.write(str(Path(folder) / "jv_fill_1.gds"))
-    cells = Path(folder) / "library.toml"
-    cells.write_text(rules.LIBRARY.read_text() + FILL_ENTRY)
-    return Path(path), cells
 
 
 # CHANGES
