@@ -1,5 +1,3 @@
-# javot build: cell GDS, LEF, extraction, Liberty, Verilog and sign-off.
-
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
@@ -10,11 +8,13 @@ LEF := $(CELLS:%=build/views/%.lef) build/views/jv_7t.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := build/views/javot__tt_025C_1v80.lib build/views/javot__ss_025C_1v80.lib
 VERILOG := $(CELLS:%=build/views/%.v)
+BLOCK := build/block
+BLOCK_LEF := tech/jv_7t.lef $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
-.PHONY: all gds lef extract liberty verilog views check test study clean
+.PHONY: all gds lef extract liberty verilog block views check test study clean
 .DELETE_ON_ERROR:
 
-all: gds lef extract liberty verilog
+all: gds lef extract liberty verilog block
 
 # LAYOUT
 gds: $(GDS)
@@ -54,6 +54,25 @@ verilog: $(VERILOG)
 $(VERILOG) &: lib/javot__tt_025C_1v80.lib javot/verilog.py javot/liberty.py cells/library.toml | build/views
 	$(PYTHON) -m javot.verilog
 
+# SHUTTLE BLOCK
+block: $(BLOCK)/shuttle.gds
+
+$(BLOCK)/settings.tcl: block/settings.py javot/rules.py tech/rules.toml cells/library.toml | $(BLOCK)
+	$(PYTHON) block/settings.py $@
+
+# ABC hangs under a long TMPDIR, so synthesis gets a short one of its own.
+$(BLOCK)/synth.v: $(wildcard block/*.v) block/synth.tcl lib/javot__tt_025C_1v80.lib | $(BLOCK)
+	mkdir -p $(BLOCK)/tmp
+	TMPDIR=$(BLOCK)/tmp yosys -q -l $(BLOCK)/synth.log -c block/synth.tcl
+	grep "^End of script" $(BLOCK)/synth.log
+
+$(BLOCK)/shuttle.odb $(BLOCK)/shuttle.def &: $(BLOCK)/synth.v $(BLOCK)/settings.tcl block/flow.tcl $(BLOCK_LEF)
+	openroad -exit -no_init -log $(BLOCK)/flow.log block/flow.tcl > /dev/null || { tail -n 20 $(BLOCK)/flow.log; exit 1; }
+	grep "^flow:" $(BLOCK)/flow.log
+
+$(BLOCK)/shuttle.gds: $(BLOCK)/shuttle.def block/stream.py $(GDS) $(BLOCK_LEF)
+	$(PYTHON) block/stream.py $< $@
+
 # Copies the built views over the committed ones; CI never runs this.
 views: all
 	cp $(LIBERTY) lib/
@@ -62,8 +81,9 @@ views: all
 	cp build/views/jv_7t.lef tech/jv_7t.lef
 
 # TESTS AND SIGN-OFF
-check: gds
+check: gds block
 	$(PYTHON) -m javot.checks.template $(GDS)
+	$(PYTHON) -m javot.checks.taps $(BLOCK)/shuttle.def
 
 test: all check
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -77,7 +97,7 @@ study: | build/study
 	  echo "corner $$corner"; grep -E "^wp_inv|skew =" build/study/fo4_$$corner.out | paste - - - -; \
 	done
 
-build/gds build/views build/study:
+build/gds build/views build/study $(BLOCK):
 	mkdir -p $@
 
 clean:

@@ -44,4 +44,6 @@ load of four times the related input's capacitance, and an input slew that settl
 own output transition at that load.
 
 A well tap has no logic or arc. In place of both, ``benches/tap.sp`` shows that jv_tap_1 carries
-no current between the rails, and ``signoff run`` judges it as the row ``tap_current``.
+no current between the rails, and ``signoff run`` judges it as the row ``tap_current``. The fillers
+have no devices, and ``benches/fill.sp`` stands in for them in the same way (rows
+``fill_1_current`` and ``fill_2_current``).

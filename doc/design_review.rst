@@ -30,7 +30,8 @@ First review
      - critical
      - One implant profile per kind of cell. The tap keeps the logic implant in a band at each rail.
      - Template check case of a tap drawn to the logic profile fails. ``signoff run`` abutment of
-       jv_tap_1 with every row cell in every flip passes. Routed LVS: ``javot:routed``.
+       jv_tap_1 with every row cell in every flip passes. The routed shuttle block passes LVS in
+       ``signoff run`` (check routed), which compares each transistor's body with the taps in place.
    * - 3
      - The 2.38 um row leaves 1.315 um for one n and one p finger, so balanced cells grow past the
        kit's widths.
@@ -101,8 +102,12 @@ First review
    * - 13
      - ``tapcell -distance D`` gives a pitch of D only in the outer rows and 2D in the others.
      - serious
-     - The rule table states the tapcell distance (14 um) and the in-row pitch it gives (28 um).
-     - ``plan:check:taps``.
+     - The rule table and the template note state the pattern that ``tapcell -distance 14`` gives
+       (13.8 um in the first and last rows, 27.6 um offset by 13.8 um in the inner rows), and the
+       limit is the 15 um from a diffusion to a tap of its own well.
+     - ``javot.checks.taps`` on the routed block in ``make test``, which prints the measured
+       pattern, and its unit case of one row with taps 27.6 um apart. The routed block passes
+       DRC in ``signoff run`` (check routed), Magic's latch-up rules included.
 
 Second review
 -------------
@@ -122,4 +127,5 @@ Second review
      - serious
      - The rule table holds ``taps.max_diffusion_distance`` = 15 um apart from the pitch, and the
        tap check judges against it, with its unit case just past 15 um.
-     - The check is not built yet: ``plan:check:taps``.
+     - ``javot.checks.taps`` unit cases at 14.999 um (passes) and 15.000 um (fails), and the check
+       on the routed block in ``make test``.

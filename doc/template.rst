@@ -58,14 +58,14 @@ Each kind of cell has a fixed profile. Implants and nwell run 0.19 um past the r
 kit's do, so that flipped rows merge. A tap needs the opposite implants inside, and keeps a band of
 the logic profile at each rail, so a flipped neighbour meets the same implant at the shared edge.
 
-=======  ===========================  ===========================  =========================
-layer    logic                        tap                          fill
-=======  ===========================  ===========================  =========================
-nwell    1.03 to 2.57                 1.03 to 2.57                 1.03 to 2.57
-nsdm     -0.19 to 0.78                -0.19 to 0.19, 1.505 to 2.19  none
-psdm     1.125 to 2.57                0.19 to 1.505, 2.19 to 2.57  none
-81/4     0 to 2.38                    0 to 2.38                    0 to 2.38
-=======  ===========================  ===========================  =========================
+=======  ===============  ============================  ============
+layer    logic            tap                           fill
+=======  ===============  ============================  ============
+nwell    1.03 to 2.57     1.03 to 2.57                  1.03 to 2.57
+nsdm     -0.19 to 0.78    -0.19 to 0.19, 1.505 to 2.19  none
+psdm     1.125 to 2.57    0.19 to 1.505, 2.19 to 2.57   none
+81/4     0 to 2.38        0 to 2.38                     0 to 2.38
+=======  ===============  ============================  ============
 
 The nwell edge is 0.375 um over the n diffusion (difftap.9 asks 0.34) and 0.22 um under the p
 diffusion (difftap.8 asks 0.18). nwell runs 0.19 um past both sides of every cell.
@@ -81,10 +81,25 @@ Taps
 ----
 
 Row cells have no taps of their own. ``jv_tap_1`` ties the nwell to VPWR and the substrate to VGND.
-The block places it with ``tapcell -distance 14``, which puts a tap every 28 um in each row,
-staggered between rows. Every diffusion must lie less than 15 um from a tap of its own well
-(``taps.max_diffusion_distance``), and that distance, not the 28 um row pitch, is the limit that the
-tap check will judge.
+The block places it with ``tapcell -distance 14``, which OpenROAD rounds to 30 sites (13.8 um):
+
+- the first and last rows get a tap every 13.8 um,
+- the inner rows get one every 27.6 um, offset by 13.8 um from the row below.
+
+Every diffusion must lie less than 15 um from a tap contact of its own well
+(``taps.max_diffusion_distance``, Magic's LU.2 and LU.3). A flipped pair of rows shares one nwell,
+so a p diffusion of an inner row is served by the taps of its partner row as well. The tap check
+(``javot.checks.taps``) merges the nwell as drawn, takes the substrate outside it as the other well,
+and judges the distance from the farthest corner of each diffusion to its nearest tap contact
+against 15 um, never against the pitch.
+
+Fillers
+-------
+
+``jv_fill_1`` and ``jv_fill_2`` hold the rails, the nwell and the VPB and VNB labels of the fill
+profile, and no diffusion or poly. Every cell's nwell runs 0.19 um past its sides, so a one-site gap
+between two cells would leave a 0.08 um nwell slot (nwell.2a) and split the well into pieces that
+may hold no tap. The block therefore closes every gap with fillers.
 
 Fold plans
 ----------
@@ -121,13 +136,15 @@ NAND2 pfet width      A, tt       B, tt       A, ss       B, ss
 
 These are schematic figures. The balance bench judges the extracted cells.
 
-============  =====================================================  =====  ==========  =======
-cell          fold                                                   sites  kit cell    sites
-============  =====================================================  =====  ==========  =======
-jv_inv_1      p 2 x 0.5 um (VPWR, Y, VPWR), n 1 x 0.42 um              3     inv_1         3
-jv_nand2_1    p 0.75 um each, one finger; n 0.42 um series stack       3     nand2_1       3
-jv_tap_1      substrate tie and well tie in one 0.17 um column         1     tapvpwrvgnd_1 1
-============  =====================================================  =====  ==========  =======
+============  =====================================================  =====  =============  =====
+cell          fold                                                   sites  kit cell       sites
+============  =====================================================  =====  =============  =====
+jv_inv_1      p 2 x 0.5 um (VPWR, Y, VPWR), n 1 x 0.42 um            3      inv_1          3
+jv_nand2_1    p 0.75 um each, one finger; n 0.42 um series stack     3      nand2_1        3
+jv_tap_1      substrate tie and well tie in one 0.17 um column       1      tapvpwrvgnd_1  1
+jv_fill_1     rails and nwell only                                   1      fill_1         1
+jv_fill_2     rails and nwell only                                   2      fill_2         2
+============  =====================================================  =====  =============  =====
 
-None of the three is wider than the kit's cell of the same function, and each is 12.5% smaller in
-area because the row is lower.
+None of them is wider than the kit's cell of the same function, and each is 12.5% smaller in area
+because the row is lower.

@@ -1,0 +1,78 @@
+Shuttle block
+=============
+
+The shuttle block ``jv_shuttle`` is placed and routed on the ``jv_7t`` row from the drawn cells.
+It shows that the row cells abut, tap and route in a real design, and every row cell joins it in
+the issue that draws it. ``make block`` builds it under ``build/block/``, and ``signoff run``
+judges the routed GDS (check ``routed``).
+
+Design
+------
+
+The first version holds the write decode of the 4x4 latch array. A gate line is high only when its
+row select, its column select and the write strobe are all high.
+
+================  =========  ============================================
+port              direction  function
+================  =========  ============================================
+``row[1:0]``      input      row address
+``column[1:0]``   input      column address
+``write``         input      write strobe
+``gate[15:0]``    output     gate line of the latch at 4 x row + column
+================  =========  ============================================
+
+The array, its read multiplexer, the rings, the chains, the test latches and the tie cells are not
+in the block yet (``plan:block:shuttle``).
+
+Flow
+----
+
+- ``block/synth.tcl`` reads every ``block/*.v`` and the committed tt Liberty, and runs ``synth`` and
+  ``abc -liberty``. ABC refuses a library of two cell classes, so ``block/decode.v`` instantiates
+  jv_nand2_1 and jv_inv_1 by hand and ABC finds nothing to map (``plan:block:synthesis``). The
+  script stays as it is for the RTL that follows jv_maj3_1.
+- ``block/settings.py`` writes the site, the cell LEFs, the tap cell and distance, the fillers, the
+  rail width and the tracks from ``tech/rules.toml`` and the drawn cells of ``cells/library.toml``,
+  so a new cell needs no change to the flow.
+- ``block/flow.tcl`` reads the kit's technology LEF, ``tech/jv_7t.lef`` and the cell LEFs, makes a
+  floorplan at 30% utilisation with margins of whole rows and sites, makes li1, met1 and met2
+  tracks from the rule table (met3 to met5 as the kit's LEF), places the pins on met2, places taps
+  with ``tapcell -distance 14``, and builds the power grid: met1 rails 0.48 um wide under every row,
+  and met4 and met5 straps 1.6 um wide, two pairs across the core where they fit. It then places,
+  routes on met1 to met4, fills every gap with jv_fill_2 and jv_fill_1, and writes the ODB and DEF.
+  Detailed routing with any violation left stops the flow.
+- ``block/stream.py`` reads the DEF with KLayout, maps the routed layers onto the rule table's GDS
+  layers, replaces every cell by its own layout from ``build/gds/`` and writes
+  ``build/block/shuttle.gds``. It stops when a cell has no layout.
+
+Results
+-------
+
+From one run of ``make block`` from an empty ``build/block/``, ``python -m javot.checks.taps
+build/block/shuttle.def`` and ``signoff run signoff/javot.toml --only routed``:
+
+=====================================  =====================================================
+item                                   value
+=====================================  =====================================================
+core                                   5 rows of 101 sites, 46.46 x 11.90 um
+instances                              32 jv_inv_1, 28 jv_nand2_1, 10 jv_tap_1,
+                                       149 jv_fill_2, 17 jv_fill_1
+synthesis                              0.4 s (make wall time)
+floorplan, power grid, placement       under 0.1 s together (flow.log)
+routing                                5.4 s (flow.log)
+GDS                                    0.7 s (make wall time)
+taps, first and last rows              at 13.8, 27.6 and 41.4 um from the row start
+taps, inner rows                       at 27.6 um, and at 13.8 and 41.4 um, alternating
+largest diffusion-to-tap distance      12.152 um (nwell 1), 12.112 um (substrate, rows 1 and 2)
+routed check                           KLayout and Magic DRC clean, LVS 176 devices match
+=====================================  =====================================================
+
+The tap rows show the pattern of ``tapcell -distance 14`` that the template note describes. The
+largest distance depends on where the placer puts cells near the row ends. By hand, a diffusion at
+the very start of a row lies about 13.9 um from the first tap contact, under the 15 um limit.
+
+Not checked
+-----------
+
+The block has no timing constraints and no static timing run yet, and its antennas and metal
+density are not checked. signoff's routed check does not judge them either.
