@@ -123,6 +123,12 @@ class WellTest(TapsTest):
                                   "pwell 2 (x 0.00..13.80, y 3.73..5.79): 2 diffusions and no tap")
         self.assertNotIn("nwell 1", lines[-1])
 
+    def test_tap_reached_only_around_a_gap_fails(self):
+        lines = self.assert_fails(self.case(cases.detour(), rows=2, sites=30),
+                                  "nwell 1 (x -0.19..13.99, y 1.03..3.73): diffusion at ",
+                                  "reaches no tap in a straight line inside the well")
+        self.assertIn("largest distance", self.well_line(lines, "pwell 1"))
+
     def test_block_with_no_tap_fails(self):
         self.assert_fails(self.case(cases.row_of(0, 20, [("jv_inv_1", 0)]), sites=20), "no contacted tap in the block")
 

@@ -97,6 +97,11 @@ def untapped_well():
             + row_of(2, 30, [("jv_inv_1", 2 * SITE)]))
 
 
+def detour():
+    """Row 0 has a gap between its tap and an inverter, so their nwell joins only through row 1 above."""
+    return [cell("jv_tap_1", 0, 0), cell("jv_inv_1", 10 * SITE, 0)] + fill(0, 30 * SITE, 1)
+
+
 def pattern():
     """One row with taps every 30 sites, as tapcell gives the outer rows."""
     return row_of(0, 70, [("jv_tap_1", 0), ("jv_tap_1", 30 * SITE), ("jv_tap_1", 60 * SITE), ("jv_inv_1", 10 * SITE)])
