@@ -17,7 +17,7 @@ from tests.cases import template_cases
 # Tap contact centres and the inverter's diffusion corners, in nm, as the cell scripts draw them.
 N_TAP = (230, 1835)
 P_TAP = (230, 520)
-INVERTER_P = (135, 1645, 1245, 2145)
+INVERTER_P = (135, 1545, 1245, 2145)
 
 
 def distance(x, y, tap):
