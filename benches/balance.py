@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -45,14 +44,12 @@ def drawn(entries):
 def order(name):
     """Port order of the cell's hand-written schematic."""
     path = ROOT / "cells" / name / f"{name}.cdl"
+    if not path.is_file():
+        raise BalanceError(f"{path}: no schematic")
     try:
-        text = path.read_text()
-    except OSError:
-        raise BalanceError(f"{path}: no schematic") from None
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise BalanceError(f"{path}: no .SUBCKT {name}")
-    return match[1].split()
+        return characterize.ports(path, name)
+    except characterize.CharacterizeError as error:
+        raise BalanceError(str(error)) from None
 
 
 # CHAIN

@@ -137,7 +137,7 @@ def session(corner, netlists, kit):
         body, meas = balance.body(cells, entries, probes=True)
         chains += body
         measures += meas
-        kit_ports = {cell: ports_of(kit[balance.KIT[cell]], balance.KIT[cell]) for cell in balance.CELLS}
+        kit_ports = {cell: characterize.ports(kit[balance.KIT[cell]], balance.KIT[cell]) for cell in balance.CELLS}
         body, meas = balance.body(balance.CELLS, entries, names=balance.KIT, ports=kit_ports, probes=True, prefix="kit_")
         chains += body
         measures += meas
@@ -146,13 +146,6 @@ def session(corner, netlists, kit):
     deck = [f"* sizing study at {corner}", ".control", "set num_threads=1", "set ngbehavior=hsa", "source rings.cir", "run", *control,
             "source chains.cir", "run", "quit", ".endc", ".end"]
     return {"rings.cir": "\n".join(rings) + "\n", "chains.cir": "\n".join(chains) + "\n", "session.sp": "\n".join(deck) + "\n"}
-
-
-def ports_of(path, name):
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", Path(path).read_text(), re.M | re.I)
-    if not match:
-        raise StudyError(f"{path}: no .subckt {name}")
-    return match[1].split()
 
 
 def simulate(corner, files):

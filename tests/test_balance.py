@@ -9,7 +9,7 @@ from unittest import mock
 
 from benches import balance
 from benches.balance import BalanceError
-from javot import characterize, liberty, rules
+from javot import liberty, rules
 from tests.cases import liberty_cells
 
 CASES = Path(__file__).resolve().parent / "cases"

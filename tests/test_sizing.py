@@ -2,7 +2,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from javot import liberty, rules
+from javot import rules
 from study import sizing
 from study.sizing import StudyError
 from tests.cases import liberty_cells
