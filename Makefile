@@ -1,5 +1,3 @@
-# javot build: cell GDS, LEF, extraction, Liberty, Verilog and sign-off.
-
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
@@ -11,7 +9,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := build/views/javot__tt_025C_1v80.lib build/views/javot__ss_025C_1v80.lib
 VERILOG := $(CELLS:%=build/views/%.v)
 
-.PHONY: all gds lef extract liberty verilog views check test study clean
+.PHONY: all gds lef extract liberty verilog views check synth test study clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract liberty verilog
@@ -54,8 +52,9 @@ verilog: $(VERILOG)
 $(VERILOG) &: lib/javot__tt_025C_1v80.lib javot/verilog.py javot/liberty.py cells/library.toml | build/views
 	$(PYTHON) -m javot.verilog
 
-# Copies the built views over the committed ones; CI never runs this.
-views: all
+# Copies the built views over the committed ones; CI never runs this. The Verilog is written after
+# the Liberty is copied, because it reads the committed tt Liberty, which a new cell is not in yet.
+views: gds lef liberty
 	cp $(LIBERTY) lib/
 	$(MAKE) verilog
 	for cell in $(CELLS); do cp build/views/$$cell.lef build/views/$$cell.v cells/$$cell/; done
@@ -65,7 +64,11 @@ views: all
 check: gds
 	$(PYTHON) -m javot.checks.template $(GDS)
 
-test: all check
+# A small voter mapped onto the tt Liberty by abc and proved equal to its RTL by Yosys's SAT solver.
+synth: | build/synth
+	$(PYTHON) -m javot.synthesis
+
+test: all check synth
 	$(PYTHON) -m unittest discover -s tests -t . -v
 	signoff run signoff/javot.toml
 
@@ -77,7 +80,7 @@ study: | build/study
 	  echo "corner $$corner"; grep -E "^wp_inv|skew =" build/study/fo4_$$corner.out | paste - - - -; \
 	done
 
-build/gds build/views build/study:
+build/gds build/views build/study build/synth:
 	mkdir -p $@
 
 clean:

@@ -51,6 +51,11 @@ p diffusion, highest edge    2.145           2.38 - 0.235
 The n region is one finger high. Its li1 therefore carries one contact level and no second route
 over the diffusion, which decides the NAND2 below.
 
+Magic also keeps a poly contact 0.235 um from p diffusion (licon.9 with psdm.5a), which the KLayout
+deck does not check. A p finger that lies over a gate contact at 0.95 um must therefore start at
+1.27 um, so it is at most 0.875 um wide. The p fingers of jv_inv_1 and jv_nand2_1 are narrower and
+clear this. The rule table's 1.25 um holds only where no gate contact lies under the finger.
+
 Implant profiles
 ----------------
 
@@ -58,14 +63,14 @@ Each kind of cell has a fixed profile. Implants and nwell run 0.19 um past the r
 kit's do, so that flipped rows merge. A tap needs the opposite implants inside, and keeps a band of
 the logic profile at each rail, so a flipped neighbour meets the same implant at the shared edge.
 
-=======  ===========================  ===========================  =========================
-layer    logic                        tap                          fill
-=======  ===========================  ===========================  =========================
-nwell    1.03 to 2.57                 1.03 to 2.57                 1.03 to 2.57
-nsdm     -0.19 to 0.78                -0.19 to 0.19, 1.505 to 2.19  none
-psdm     1.125 to 2.57                0.19 to 1.505, 2.19 to 2.57  none
-81/4     0 to 2.38                    0 to 2.38                    0 to 2.38
-=======  ===========================  ===========================  =========================
+=======  ===========================  =============================  =========================
+layer    logic                        tap                            fill
+=======  ===========================  =============================  =========================
+nwell    1.03 to 2.57                 1.03 to 2.57                   1.03 to 2.57
+nsdm     -0.19 to 0.78                -0.19 to 0.19, 1.505 to 2.19   none
+psdm     1.125 to 2.57                0.19 to 1.505, 2.19 to 2.57    none
+81/4     0 to 2.38                    0 to 2.38                      0 to 2.38
+=======  ===========================  =============================  =========================
 
 The nwell edge is 0.375 um over the n diffusion (difftap.9 asks 0.34) and 0.22 um under the p
 diffusion (difftap.8 asks 0.18). nwell runs 0.19 um past both sides of every cell.
@@ -121,13 +126,57 @@ NAND2 pfet width      A, tt       B, tt       A, ss       B, ss
 
 These are schematic figures. The balance bench judges the extracted cells.
 
-============  =====================================================  =====  ==========  =======
-cell          fold                                                   sites  kit cell    sites
-============  =====================================================  =====  ==========  =======
-jv_inv_1      p 2 x 0.5 um (VPWR, Y, VPWR), n 1 x 0.42 um              3     inv_1         3
-jv_nand2_1    p 0.75 um each, one finger; n 0.42 um series stack       3     nand2_1       3
-jv_tap_1      substrate tie and well tie in one 0.17 um column         1     tapvpwrvgnd_1 1
-============  =====================================================  =====  ==========  =======
+MAJ3
+----
 
-None of the three is wider than the kit's cell of the same function, and each is 12.5% smaller in
-area because the row is lower.
+jv_maj3_1 is a mirror gate followed by an inverter, X = AB + BC + CA. The pull-down network is
+C.(A + B) + A.B and the pull-up network has the same shape in pfets, so every path through either
+network is two devices deep. The paper's method, applied to jv_inv_1, asks for 0.84 um nfets and
+2.0 um pfets at full drive. As for the NAND2, we take half drive with one finger per device: the
+nfets are 0.42 um, and the pfets are 0.875 um, the widest finger that fits over the gate contact row.
+The output inverter (0.42 um n, 0.84 um p) then sets the balance between rise and fall.
+
+Device order inside the networks moves single arcs, because a node inside a stack is charged or
+discharged only in some side states. We keep C next to y in the n network and next to VPWR in the p
+network, and stack B over A in the n network and A over B in the p network. A scratch schematic FO4
+study of all sixteen orders, which is not kept, spread the six arcs least with this order. The
+strict mirror, with both networks in the same order, spread them about three times as widely.
+
+The ten stack devices share one strip, with the gates in the order B A A B C:
+
+=========  ======  ====  ======  ====  ======  ====  ======  ====  ======  ====  ======
+row        node    gate  node    gate  node    gate  node    gate  node    gate  node
+=========  ======  ====  ======  ====  ======  ====  ======  ====  ======  ====  ======
+n          VGND    B     nm      A     VGND    A     ns      B     y       C     nm
+p          y       B     pm      A     y       A     ps      B     VPWR    C     pm
+=========  ======  ====  ======  ====  ======  ====  ======  ====  ======  ====  ======
+
+No order of the strip ends in VGND and VPWR on the same side, so the inverter is a strip of its own
+on the left. The wiring is:
+
+- nm and pm each appear at both ends of the parallel pair. A met1 wire over the n contacts joins
+  the two nm nodes, and one over the p contacts joins the two pm nodes. Both keep m1.2 from the
+  rails.
+- y leaves the p strip through a li1 channel across its lower half, so the other p nodes are
+  contacted above the channel only. The n node y rises to the channel between the B and C gate
+  contacts, which takes a 0.53 um node, and the channel runs on to the inverter's gate contact.
+- The two A gates share one contact over the VGND node between them.
+- The two B gates are joined by a met1 bridge over the channel. The bridge is part of pin B, and it
+  leaves the A and C contacts open to the router from met1.
+
+That gives 9 sites, one more than the kit's maj3_1, in 9.85 um\ :sup:`2` against its
+10.01 um\ :sup:`2`.
+
+============  =====================================================  =====  =============  =====
+cell          fold                                                   sites  kit cell       sites
+============  =====================================================  =====  =============  =====
+jv_inv_1      p 2 x 0.5 um (VPWR, Y, VPWR), n 1 x 0.42 um            3      inv_1          3
+jv_nand2_1    p 0.75 um each, one finger; n 0.42 um series stack     3      nand2_1        3
+jv_maj3_1     p 0.875 um, n 0.42 um, one finger each; inverter       9      maj3_1         8
+              p 0.84 um and n 0.42 um in its own strip
+jv_tap_1      substrate tie and well tie in one 0.17 um column       1      tapvpwrvgnd_1  1
+============  =====================================================  =====  =============  =====
+
+jv_inv_1, jv_nand2_1 and jv_tap_1 are no wider than the kit's cell of the same function, and each
+is 12.5% smaller in area because the row is lower. jv_maj3_1 is one site wider than the kit's
+maj3_1 and still 1.6% smaller in area.

@@ -97,10 +97,13 @@ class Cell:
         self.label("pwell_label", "VNB", pitch, 0)
 
     # DEVICES
-    def strip(self, kind, x, nets, gate_nets, width, gate_gaps=None):
+    def strip(self, kind, x, nets, gate_nets, width, gate_gaps=None, lengths=None, rows=None):
         """A diffusion strip from x, with nodes nets[0] gate nets[1] ... ; a net of None is an uncontacted node.
 
         gate_gaps gives the length of an uncontacted middle node; a contacted one is licon.11 + licon.1 + licon.11.
+        lengths and rows, indexed by node, override a node's length and give its licons as (y1, y2) pairs in place
+        of the full column; None keeps the default. A longer middle node keeps its contact centred, and a longer
+        end node keeps it at the strip's end.
         Returns the strip, whose gate columns the caller extends and contacts."""
         budget, licon, poly = RULES["budget"], RULES["licon"], RULES["poly"]
         if width < RULES["device"]["min_width"] - 1e-9:
@@ -115,12 +118,21 @@ class Cell:
                 length = poly["diffusion_overhang"] if first or last else (gate_gaps or poly["space"])
             else:
                 length = end if first or last else middle
+            if lengths and lengths[index] is not None:
+                if lengths[index] < length - 1e-9:
+                    raise ValueError(f"{self.name}: {kind} node {index} is shorter than {length}")
+                extra, length = lengths[index] - length, lengths[index]
+            else:
+                extra = 0.0
             node = Node(net, cursor, cursor + length)
             if net is not None:
                 left = cursor + (licon["diffusion_enclosure"] if first else licon["gate_space"])
-                node.contact = (left, left + licon["size"])
-                node.licons = self._licon_column(y1, y2)
+                left += 0.0 if first else (extra if last else extra / 2)
+                node.contact = (round(left, 4), round(left + licon["size"], 4))
+                node.licons = rows[index] if rows and rows[index] is not None else self._licon_column(y1, y2)
                 for bottom, top in node.licons:
+                    if bottom < y1 + licon["diffusion_enclosure_end"] - 1e-9 or top > y2 - licon["diffusion_enclosure_end"] + 1e-9:
+                        raise ValueError(f"{self.name}: {kind} node {index} licon {bottom}..{top} leaves its diffusion")
                     self.box("licon", left, bottom, left + licon["size"], top)
             nodes.append(node)
             cursor += length
@@ -175,6 +187,19 @@ class Cell:
 
     def to_rail(self, node):
         return self.column(node, 0.0 if node.net == "VGND" else self.height)
+
+    def mcon(self, x, y, vertical=False):
+        """An mcon centred at (x, y) with its met1 pad, the wider enclosure on the ends of the wire's direction."""
+        half, mcon = RULES["mcon"]["size"] / 2, RULES["mcon"]
+        across, along = half + mcon["met1_enclosure"], half + mcon["met1_enclosure_end"]
+        self.box("mcon", x - half, y - half, x + half, y + half)
+        pad = (x - across, y - along, x + across, y + along) if vertical else (x - along, y - across, x + along, y + across)
+        self.box("met1", *pad)
+        return pad
+
+    def met1(self, x1, y1, x2, y2):
+        self.box("met1", x1, y1, x2, y2)
+        return (x1, y1, x2, y2)
 
     # OUTPUT
     def write(self, path=None):

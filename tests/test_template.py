@@ -1,5 +1,3 @@
-"""Unit tests of the template check."""
-
 import contextlib
 import io
 import os
@@ -56,10 +54,11 @@ class TemplateTest(unittest.TestCase):
 # REAL CELLS
 class RealCellTest(TemplateTest):
     def test_real_cells_pass(self):
-        paths = [cases.build(name, self.folder) for name in ("jv_inv_1", "jv_nand2_1", "jv_tap_1")]
+        names = ("jv_inv_1", "jv_nand2_1", "jv_maj3_1", "jv_tap_1")
+        paths = [cases.build(name, self.folder) for name in names]
         status, lines = self.run_check(*paths)
         self.assertEqual(status, 0)
-        self.assertEqual(lines, ["PASS jv_inv_1", "PASS jv_nand2_1", "PASS jv_tap_1"])
+        self.assertEqual(lines, [f"PASS {name}" for name in names])
 
     def test_inverter_sits_on_every_diffusion_limit(self):
         path = cases.build("jv_inv_1", self.folder)

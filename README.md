@@ -9,7 +9,7 @@ Two commands, from the repository root:
 | command | what it does |
 |---|---|
 | `make` | draws every cell into `build/gds/`, writes LEF, extracts each cell with `signoff extract`, characterises the tt and ss corners into Liberty and writes the Verilog models, all under `build/views/` |
-| `make test` | runs `make`, the template check, the unit tests and `signoff run signoff/javot.toml` |
+| `make test` | runs `make`, the template check, a small voter mapped onto the tt Liberty and proved equal to its RTL (`javot.synthesis`), the unit tests and `signoff run signoff/javot.toml` |
 
 `.ci/run` installs what the tests use and calls `make test`, then prints the open items in `signoff/pending`.
 
