@@ -13,7 +13,7 @@ BLOCK_LEF := tech/jv_7t.lef $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
 BENCHES := build/views/balance.sp
 
-.PHONY: all gds lef extract liberty verilog benches block views check test study schematic-sweep clean
+.PHONY: all gds lef extract liberty verilog benches block views check synth test study schematic-sweep clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract liberty verilog benches block
@@ -81,8 +81,9 @@ $(BLOCK)/shuttle.odb $(BLOCK)/shuttle.def &: $(BLOCK)/synth.v $(BLOCK)/settings.
 $(BLOCK)/shuttle.gds: $(BLOCK)/shuttle.def block/stream.py $(GDS) $(BLOCK_LEF)
 	$(PYTHON) block/stream.py $< $@
 
-# Copies the built views over the committed ones; CI never runs this.
-views: all
+# Copies the built views over the committed ones; CI never runs this. The Verilog is written after
+# the Liberty is copied, because it reads the committed tt Liberty, which a new cell is not in yet.
+views: gds lef liberty benches
 	cp $(BENCHES) benches/
 	cp $(LIBERTY) lib/
 	$(MAKE) verilog
@@ -94,7 +95,11 @@ check: gds block
 	$(PYTHON) -m javot.checks.template $(GDS)
 	$(PYTHON) -m javot.checks.taps $(BLOCK)/shuttle.def
 
-test: all check
+# A small voter mapped onto the tt Liberty by abc and proved equal to its RTL by Yosys's SAT solver.
+synth: | build/synth
+	$(PYTHON) -m javot.synthesis
+
+test: all check synth
 	$(PYTHON) -m unittest discover -s tests -t . -v
 	signoff run signoff/javot.toml
 
@@ -110,7 +115,7 @@ schematic-sweep: | build/study
 	  echo "corner $$corner"; grep -E "^wp_inv|skew =" build/study/fo4_$$corner.out | paste - - - -; \
 	done
 
-build/gds build/views build/study $(BLOCK):
+build/gds build/views build/study build/synth $(BLOCK):
 	mkdir -p $@
 
 clean:

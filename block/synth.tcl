@@ -12,9 +12,8 @@ foreach source [lsort [glob block/*.v]] {
 # SYNTHESIS
 synth -top jv_shuttle -flatten
 
-# ABC refuses a library with only two cell classes (inverter and nand2), so the present block is
-# mapped by hand and this step finds nothing to map until a third logic function is drawn.
-abc -liberty $liberty
+# abc's default Liberty mapper stops on a library with no buffer, so the classic mapper runs.
+abc -liberty $liberty -script "+strash;ifraig;scorr;dc2;strash;dch,-f;map;topo"
 opt_clean -purge
 
 # CHECKS

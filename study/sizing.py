@@ -10,7 +10,7 @@ from benches import balance
 from javot import ROOT, characterize, liberty, logic, verilog
 from javot.rules import library, load
 
-WIDTHS = (0.42, 0.5, 0.6, 0.7, 0.8, 0.895)  # um, each of the two pfet fingers; 0.895 fills the p region
+WIDTHS = (0.42, 0.5, 0.6, 0.7, 0.8, 0.875)  # um, each of the two pfet fingers; 0.875 is the widest over a gate contact
 LIBRARY_WIDTH = 0.6
 CORNERS = ("tt", "ss", "sf", "fs")
 TABLE_CORNERS = ("tt", "ss")
@@ -368,17 +368,18 @@ def document(results, slews, kit_rows):
         *table(["cell", "full drive", "half drive, as derived", "drawn"], [
             ["jv_nand2_1", "n 0.84 series, p 1.20", "n 0.42 series, p 0.60", "n 0.42 series, p 0.75"],
             ["jv_nor2_1", "n 0.42, p 2.40 series", "n 0.42, p 1.20 series", "not drawn"],
-            ["jv_maj3_1", "n 0.84, p 2.40 stacks", "n 0.42, p 1.20 stacks", "see the template note"],
+            ["jv_maj3_1", "n 0.84, p 2.40 stacks", "n 0.42, p 1.20 stacks", "n 0.42, p 0.875 stacks"],
         ]),
         "",
         "jv_nand2_1 keeps the 0.75 um pfets chosen in the schematic runs of the template note, where the input "
         "next to ground (B) rose slowly at the plain half-drive width, because the output also charges the "
         "stack's middle node. On the extracted cell its FO4 skews are "
         f"{nand2_skews}. jv_nor2_1's 1.2 um series "
-        "pfets each need two 0.6 um fingers in the 0.895 um p region, so its fold is two mirrored series stacks "
-        "(five sites against the kit's three). In jv_maj3_1 the mirror gate's stacks take the half-drive sizes "
-        "and its output inverter is the library inverter; the skew of the two stages is then trimmed on the "
-        "extracted cell, and the drawn sizes are in the template note.",
+        "pfets each need two 0.6 um fingers, so its planned fold is two mirrored series stacks (five sites "
+        "against the kit's three). jv_maj3_1 keeps one finger per stack device: 0.42 um nfets and 0.875 um "
+        "pfets, the widest finger over the gate contact row, in place of the derived 1.2 um. Its output "
+        "inverter (n 0.42 um, p 0.84 um) then sets the balance of the two stages, and the template note "
+        "gives the fold.",
         "",
         "Skew over the slew index",
         "------------------------",

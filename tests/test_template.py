@@ -55,7 +55,7 @@ class TemplateTest(unittest.TestCase):
 # REAL CELLS
 class RealCellTest(TemplateTest):
     def test_real_cells_pass(self):
-        names = ("jv_inv_1", "jv_nand2_1", "jv_tap_1", "jv_fill_1", "jv_fill_2")
+        names = ("jv_inv_1", "jv_nand2_1", "jv_maj3_1", "jv_tap_1", "jv_fill_1", "jv_fill_2")
         paths = [cases.build(name, self.folder) for name in names]
         status, lines = self.run_check(*paths)
         self.assertEqual(status, 0)
