@@ -79,11 +79,17 @@ vertical = RULES["tracks"]["vertical"]
 track = vertical["offset"] + vertical["pitch"] * math.floor((b_pad[0] - vertical["offset"]) / vertical["pitch"])
 b_pin = cell.li1(track - li1["width"] / 2, b_pad[1], b_pad[2], b_pad[3])
 
+# INPUT A
+# The A pad sits inside pin B's met1 bridge and posts, so it gets a met1 pad of its own that the
+# router reaches from met2.
+a_via = cell.mcon((a_pad[0] + a_pad[2]) / 2, RULES["budget"]["gate_contact_y"], vertical=True)
+
 # OUTPUT
 output = cell.column(inverter_p.nodes[0], to=inverter_n.nodes[0].licons[0][0] - li1["licon_enclosure_end"])
 
 # PINS
 cell.pin("A", "li1", *a_pad)
+cell.pin("A", "met1", *a_via)
 cell.pin("B", "li1", *b_pin)
 cell.pin("B", "met1", *bridge)
 cell.pin("C", "li1", *c_pad)
