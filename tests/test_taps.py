@@ -154,7 +154,7 @@ class InputTest(TapsTest):
             "unplaced": "component cell_11 has no readable placement",
             "orientation": "component cell_11 has orientation E",
             "coordinate": "component cell_11 has no readable placement",
-            "master": "component cell_11 is a jv_maj3_1, which is not a drawn cell",
+            "master": "component cell_11 is a jv_absent_1, which is not a drawn cell",
             "units": "no UNITS DISTANCE MICRONS statement",
             "truncated": "COMPONENTS section has no END",
             "noise": "no UNITS DISTANCE MICRONS statement",

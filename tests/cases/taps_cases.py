@@ -120,7 +120,7 @@ GARBLED = {
     "unplaced": GOOD.replace(LAST, f"- cell_{len(PLACED) - 1} jv_inv_1 + UNPLACED ;"),
     "orientation": GOOD.replace(LAST, LAST.replace(") N ;", ") E ;")),
     "coordinate": GOOD.replace(LAST, LAST.replace(f"( {20 * SITE} 0 )", f"( {20 * SITE}.5 0 )")),
-    "master": GOOD.replace(LAST, LAST.replace("jv_inv_1", "jv_maj3_1")),
+    "master": GOOD.replace(LAST, LAST.replace("jv_inv_1", "jv_absent_1")),
     "units": GOOD.replace("UNITS DISTANCE MICRONS 1000 ;\n", ""),
     "truncated": GOOD[:GOOD.index("END COMPONENTS")],
     "noise": "\x00\x01\x02 COMPONENTS \xff",
