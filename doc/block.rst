@@ -9,8 +9,9 @@ judges the routed GDS (check ``routed``).
 Design
 ------
 
-The first version holds the write decode of the 4x4 latch array. A gate line is high only when its
-row select, its column select and the write strobe are all high.
+The first version holds the write decode of the 4x4 latch array and a bitwise majority voter. A gate
+line is high only when its row select, its column select and the write strobe are all high. The voter
+is plain RTL that ABC maps onto the library, and it brings jv_maj3_1 into the block.
 
 ================  =========  ============================================
 port              direction  function
@@ -19,6 +20,10 @@ port              direction  function
 ``column[1:0]``   input      column address
 ``write``         input      write strobe
 ``gate[15:0]``    output     gate line of the latch at 4 x row + column
+``vote_first``    input      first test word, 4 bits
+``vote_second``   input      second test word, 4 bits
+``vote_third``    input      third test word, 4 bits
+``voted[3:0]``    output     bitwise majority of the three words
 ================  =========  ============================================
 
 The array, its read multiplexer, the rings, the chains, the test latches and the tie cells are not
@@ -28,9 +33,9 @@ Flow
 ----
 
 - ``block/synth.tcl`` reads every ``block/*.v`` and the committed tt Liberty, and runs ``synth`` and
-  ``abc -liberty``. ABC refuses a library of two cell classes, so ``block/decode.v`` instantiates
-  jv_nand2_1 and jv_inv_1 by hand and ABC finds nothing to map (``plan:block:synthesis``). The
-  script stays as it is for the RTL that follows jv_maj3_1.
+  ``abc -liberty`` with ABC's classic mapper, because its default Liberty mapper stops on a library
+  with no buffer. ``block/decode.v`` instantiates jv_nand2_1 and jv_inv_1 by hand, as the decode is
+  specified, and ``block/vote.v`` is left to ABC.
 - ``block/settings.py`` writes the site, the cell LEFs, the tap cell and distance, the fillers, the
   rail width and the tracks from ``tech/rules.toml`` and the drawn cells of ``cells/library.toml``,
   so a new cell needs no change to the flow.

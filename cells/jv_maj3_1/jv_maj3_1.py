@@ -81,8 +81,12 @@ b_pin = cell.li1(track - li1["width"] / 2, b_pad[1], b_pad[2], b_pad[3])
 
 # INPUT A
 # The A pad sits inside pin B's met1 bridge and posts, so it gets a met1 pad of its own that the
-# router reaches from met2.
-a_via = cell.mcon((a_pad[0] + a_pad[2]) / 2, RULES["budget"]["gate_contact_y"], vertical=True)
+# router reaches from met2. The pad is widened to the least met1 area (m1.6).
+a_x, a_y = (a_pad[0] + a_pad[2]) / 2, RULES["budget"]["gate_contact_y"]
+a_via = cell.mcon(a_x, a_y, vertical=True)
+grid = RULES["row"]["grid"]
+a_half = math.ceil(RULES["met1"]["min_area"] / (a_via[3] - a_via[1]) / 2 / grid) * grid
+a_via = cell.met1(a_x - a_half, a_via[1], a_x + a_half, a_via[3])
 
 # OUTPUT
 output = cell.column(inverter_p.nodes[0], to=inverter_n.nodes[0].licons[0][0] - li1["licon_enclosure_end"])
