@@ -48,6 +48,7 @@ class Cell:
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
+        self.npc_boxes = []
         self._profile()
         self._rails()
 
@@ -155,6 +156,38 @@ class Cell:
         self.box("li1", *pad)
         return pad
 
+    def poly_contact(self, x, y, join=None, wide=True, poly_wide=False):
+        """A poly licon centred at (x, y) with its poly and li1 pads, the poly reaching the column join (x1, x2).
+
+        wide lays the li1 pad along x and poly_wide the poly pad; the npc goes into one merged region at write time."""
+        licon, end = RULES["licon"], RULES["li1"]["licon_enclosure_end"]
+        half = licon["size"] / 2
+        self.box("licon", x - half, y - half, x + half, y + half)
+        side, cap = (licon["poly_enclosure_end"], licon["poly_enclosure"]) if poly_wide else (licon["poly_enclosure"], licon["poly_enclosure_end"])
+        x1, x2 = x - half - side, x + half + side
+        if join:
+            x1, x2 = min(x1, join[0]), max(x2, join[1])
+        self.box("poly", x1, y - half - cap, x2, y + half + cap)
+        band = half + licon["npc_enclosure"]
+        self.npc_boxes.append((x - band, y - band, x + band, y + band))
+        pad = (x - half - end, y - half, x + half + end, y + half) if wide else (x - half, y - half - end, x + half, y + half + end)
+        self.box("li1", *pad)
+        return pad
+
+    def via(self, x, y):
+        """An mcon centred at (x, y) with its met1 landing, long along x; returns the landing."""
+        mcon = RULES["mcon"]
+        half = mcon["size"] / 2
+        self.box("mcon", x - half, y - half, x + half, y + half)
+        landing = (x - half - mcon["met1_enclosure_end"], y - half - mcon["met1_enclosure"],
+                   x + half + mcon["met1_enclosure_end"], y + half + mcon["met1_enclosure"])
+        self.box("met1", *landing)
+        return landing
+
+    def met1(self, x1, y1, x2, y2):
+        self.box("met1", x1, y1, x2, y2)
+        return (x1, y1, x2, y2)
+
     # WIRES
     def poly(self, x1, y1, x2, y2):
         self.box("poly", x1, y1, x2, y2)
@@ -179,5 +212,11 @@ class Cell:
     # OUTPUT
     def write(self, path=None):
         path = path or sys.argv[1]
+        if self.npc_boxes:
+            # Contacts closer than npc.2 share one npc shape, so the bands are closed over such gaps.
+            space = units(RULES["licon"]["npc_space"]) // 2 + 1
+            region = db.Region([db.Box(*(units(value) for value in box)) for box in self.npc_boxes])
+            for cluster in region.sized(space).merged().each():
+                self.top.shapes(self.layer("npc")).insert(cluster.bbox().enlarged(-space, -space))
         self.layout.write(path)
         return path

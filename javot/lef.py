@@ -126,7 +126,7 @@ def cell_lef(gds, entry):
         "  SYMMETRY X Y ;",
         f"  SITE {RULES['row']['site']} ;",
     ]
-    blocks = body_pins(layout, cell, width, rect) if entry["kind"] == "logic" else {}
+    blocks = body_pins(layout, cell, width, rect) if entry["kind"] in ("logic", "sequential") else {}
     for pin in pins:
         if pin in ("VGND", "VPWR"):
             header = ["    DIRECTION INOUT ;", f"    USE {'GROUND' if pin == 'VGND' else 'POWER'} ;", "    SHAPE ABUTMENT ;"]
