@@ -1,5 +1,3 @@
-"""Characterisation of the drawn row cells on their extracted netlists, one ngspice session per corner."""
-
 import argparse
 import concurrent.futures
 import dataclasses
@@ -11,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import ROOT, liberty, logic
+from . import ROOT, liberty, logic, storage
 from .rules import RuleError, library, load
 
 SLEWS = (0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5)  # ns, 20% to 80%
@@ -24,6 +22,16 @@ END = FIRST_EDGE + 2 * HALF_PERIOD  # ns
 SETTLED = 0.2                       # ns before a window ends, where the standing current is read
 CAPACITANCE_POINT = (2, 0)          # slew and load index of the copy whose input charge gives the pin capacitance
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-13"
+LATCH_SLEWS = (0.01, 1.5)           # ns, constraint index of the enable and data edges
+HALVINGS = 9                        # of each constraint's bracket
+BOUND = 1.5                         # ns, setup and hold brackets run from -BOUND to BOUND
+PULSE_BOUND = 2.5                   # ns, the pulse bracket runs from 0 to PULSE_BOUND
+LATCH_ORIGIN = 4.0                  # ns, first measured enable edge, after the copy is set up
+LATCH_SPAN = 4.0                    # ns, supply integral after each measured edge of a latch
+LATCH_PERIOD = 8.5                  # ns between a latch copy's two measured edges
+STEP = 0.05                         # ns, ramp of the edges that only set a copy up
+CONSTRAINT_EDGE = 3.0               # ns, the enable edge that a constraint copy is timed against
+CONSTRAINT_END = 8.0                # ns
 POWER_PORTS = ("VPWR", "VPB")
 GROUND_PORTS = ("VGND", "VNB")
 CORNERS = ROOT / "signoff" / "javot.limits.toml"
@@ -78,6 +86,13 @@ class Copy:
     load: int = None                # index into the load axis
     state: tuple = None             # a leakage copy's input levels
     probe: float = None             # a probe copy's load, pF
+    origin: float = FIRST_EDGE      # ns, start of the first measured input ramp
+    span: float = HALF_PERIOD       # ns, length of each window's supply integral
+    period: float = HALF_PERIOD     # ns from the first measured input edge to the second
+    fall_at: float = None           # ns, start of the input fall whose charge gives the fall capacitance
+    kind: str = None                # a constraint copy's setup, hold or pulse
+    edge: int = None                # the level that a constraint copy's data edge moves to
+    related: int = None             # index into LATCH_SLEWS of the enable edge
 
     @property
     def tag(self):
@@ -101,6 +116,8 @@ def instance(copy, entry, order, levels, switching=None, loads=None, vdd=1.8):
             nets.append("0")
         elif port == switching:
             nets.append(f"i{copy.index}")
+        elif port in entry["inputs"] and isinstance(levels[port], str):
+            nets.append(levels[port])
         elif port in entry["inputs"]:
             nets.append(supply if levels[port] else "0")
         elif port in entry["outputs"]:
@@ -114,15 +131,15 @@ def instance(copy, entry, order, levels, switching=None, loads=None, vdd=1.8):
 
 
 def source(copy, slew, vdd):
-    """The switching input: rises at FIRST_EDGE, falls HALF_PERIOD later."""
-    rise = ramp(slew)
-    points = [(0, 0), (FIRST_EDGE, 0), (FIRST_EDGE + rise, vdd), (FIRST_EDGE + HALF_PERIOD, vdd), (FIRST_EDGE + HALF_PERIOD + rise, 0)]
+    """The switching input: rises at the copy's origin, falls one period later."""
+    rise, first, second = ramp(slew), copy.origin, copy.origin + copy.period
+    points = [(0, 0), (first, 0), (first + rise, vdd), (second, vdd), (second + rise, 0)]
     return f"vi{copy.index} i{copy.index} 0 pwl(" + " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points) + ")"
 
 
 def edges(arc):
     """Output edges in the two windows: 'rise' or 'fall'."""
-    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    return ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
 
 
 def measures(copy, arc, vdd, charges=False):
@@ -130,8 +147,8 @@ def measures(copy, arc, vdd, charges=False):
     out = f"v(o{copy.index}_{arc.output.lower()})"
     lines = []
     for window, edge in enumerate(edges(arc), 1):
-        start = FIRST_EDGE + (window - 1) * HALF_PERIOD
-        stop = start + HALF_PERIOD
+        start = copy.origin + (window - 1) * copy.period
+        stop = start + copy.span
         low, high = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
         lines += [
             f"meas tran {copy.tag}_t{window} when {out}={0.5 * vdd:.6g} {edge}=1",
@@ -140,6 +157,8 @@ def measures(copy, arc, vdd, charges=False):
             f"meas tran {copy.tag}_l{window} find i(vs{copy.index}) at={stop - SETTLED:.6g}n",
         ]
         if charges:
+            if window == 2 and copy.fall_at is not None:
+                start, stop = copy.fall_at, copy.fall_at + copy.span
             lines.append(f"meas tran {copy.tag}_c{window} integ i(vi{copy.index}) from={start:.6g}n to={stop:.6g}n")
     return lines
 
@@ -170,15 +189,21 @@ def plan(cells, entries):
     probes, tables, leaks, counter = [], [], [], 0
     for name in cells:
         entry = entries[name]
-        for arc in logic.arcs(entry):
-            for load in PROBE_LOADS:
+        latch = entry["kind"] == "sequential"
+        for arc in latch_arcs(entry) if latch else logic.arcs(entry):
+            enable = arc.sense == "non_unate"
+            timing = {"span": LATCH_SPAN, "period": LATCH_PERIOD} if latch else {}
+            if enable:
+                timing |= {"origin": LATCH_ORIGIN, "fall_at": LATCH_ORIGIN + LATCH_SPAN}
+            # The enable arc drives the same output stage as the data arc, so only the data arc is probed.
+            for load in () if enable else PROBE_LOADS:
                 probes.append(Copy(counter, name, arc=arc, slew=len(SLEWS) - 1, probe=load))
                 counter += 1
             for slew in range(len(SLEWS)):
                 for point in range(LOAD_POINTS):
-                    tables.append(Copy(counter, name, arc=arc, slew=slew, load=point))
+                    tables.append(Copy(counter, name, arc=arc, slew=slew, load=point, **timing))
                     counter += 1
-        for state in logic.states(entry):
+        for state in latch_states(entry) if latch else logic.states(entry):
             leaks.append(Copy(counter, name, state=state))
             counter += 1
     return probes, tables, leaks
@@ -186,6 +211,44 @@ def plan(cells, entries):
 
 def load_expression(cell, point):
     return f"{{cmin*pow(cmax_{cell}/cmin,{point}/{LOAD_POINTS - 1})}}"
+
+
+def table_circuit(corner, cells, entries, orders, tables, leaks, vdd):
+    """(circuit lines, control lines) of one transient over the table copies and one operating point over the leakage copies."""
+    file = "latch.cir" if entries[cells[0]]["kind"] == "sequential" else "main.cir"
+    lines = header(corner, cells, f"javot tables at {corner['name']}")
+    lines.append(".param cmin=2f " + " ".join(f"cmax_{name}=100f" for name in cells))
+    saved = []
+    for copy in tables:
+        entry = entries[copy.cell]
+        loads = {copy.arc.output: load_expression(copy.cell, copy.load)}
+        if copy.arc.sense == "non_unate":
+            data = entry["latch"]["data_in"]
+            lines += instance(copy, entry, orders[copy.cell], {data: f"d{copy.index}"}, copy.arc.related, loads, vdd)
+            lines += enable_sources(copy, SLEWS[copy.slew], vdd)
+        else:
+            lines += instance(copy, entry, orders[copy.cell], dict(copy.arc.side), copy.arc.related, loads, vdd)
+            lines.append(source(copy, SLEWS[copy.slew], vdd))
+        saved += [f"v(o{copy.index}_{copy.arc.output.lower()})", f"i(vs{copy.index})"]
+        if (copy.slew, copy.load) == CAPACITANCE_POINT:
+            saved.append(f"i(vi{copy.index})")
+    for copy in leaks:
+        lines += instance(copy, entries[copy.cell], orders[copy.cell], dict(copy.state), vdd=vdd) + held(copy, entries[copy.cell], vdd)
+    lines.append(".end")
+    control = [f"source {file}", "alterparam cmin = $value_cmin"]
+    control += [f"alterparam cmax_{name} = $value_{name}" for name in cells]
+    control.append("reset")
+    # A failed alterparam would leave the default loads in place while the Liberty index states others.
+    for name in cells:
+        heaviest = next(copy for copy in tables if copy.cell == name and copy.load == LOAD_POINTS - 1)
+        control += [f"let simulated_{name} = @c{heaviest.index}_{heaviest.arc.output.lower()}[capacitance]", f"print simulated_{name}"]
+    control.append("op")
+    control += [f"print i(vs{copy.index})" for copy in leaks]
+    stop = END if file == "main.cir" else max(copy.origin + copy.period + copy.span for copy in tables) + SETTLED
+    control += ["save " + " ".join(saved), f"tran 10p {stop:.6g}n"]
+    for copy in tables:
+        control += measures(copy, copy.arc, vdd, charges=(copy.slew, copy.load) == CAPACITANCE_POINT)
+    return lines, control
 
 
 def decks(corner, cells, entries, folder):
@@ -226,38 +289,35 @@ def decks(corner, cells, entries, folder):
     control.append('set value_cmin = "$&cmin"')
     control += [f'set value_{name} = "$&cmax_{name}"' for name in cells]
 
-    # MAIN CIRCUIT
-    main = header(corner, cells, f"javot tables at {corner['name']}")
-    main.append(".param cmin=2f " + " ".join(f"cmax_{name}=100f" for name in cells))
-    saved = []
-    for copy in tables:
-        entry = entries[copy.cell]
-        loads = {copy.arc.output: load_expression(copy.cell, copy.load)}
-        lines = instance(copy, entry, orders[copy.cell], dict(copy.arc.side), copy.arc.related, loads, vdd)
-        main += lines + [source(copy, SLEWS[copy.slew], vdd)]
-        saved += [f"v(o{copy.index}_{copy.arc.output.lower()})", f"i(vs{copy.index})"]
-        if (copy.slew, copy.load) == CAPACITANCE_POINT:
-            saved.append(f"i(vi{copy.index})")
-    for copy in leaks:
-        lines = instance(copy, entries[copy.cell], orders[copy.cell], dict(copy.state), vdd=vdd)
-        main += lines
-    main.append(".end")
-    control += ["source main.cir", "alterparam cmin = $value_cmin"]
-    control += [f"alterparam cmax_{name} = $value_{name}" for name in cells]
-    control.append("reset")
-    # A failed alterparam would leave the default loads in place while the Liberty index states others.
-    for name in cells:
-        heaviest = next(copy for copy in tables if copy.cell == name and copy.load == LOAD_POINTS - 1)
-        control += [f"let simulated_{name} = @c{heaviest.index}_{heaviest.arc.output.lower()}[capacitance]", f"print simulated_{name}"]
-    control.append("op")
-    control += [f"print i(vs{copy.index})" for copy in leaks]
-    control += ["save " + " ".join(saved), f"tran 10p {END:.6g}n"]
-    for copy in tables:
-        control += measures(copy, copy.arc, vdd, charges=(copy.slew, copy.load) == CAPACITANCE_POINT)
+    # TABLE CIRCUITS
+    # Latches get a circuit of their own with shorter windows, so that their many devices do not step through
+    # the edges of the logic cells.
+    circuits = {}
+    for kind, file in (("logic", "main.cir"), ("sequential", "latch.cir")):
+        group = [name for name in cells if entries[name]["kind"] == kind]
+        if group:
+            circuits[file] = table_circuit(corner, group, entries, orders, [c for c in tables if c.cell in group],
+                                           [c for c in leaks if c.cell in group], vdd)
+    for file, (lines, commands) in circuits.items():
+        control += commands
+
+    # CONSTRAINT CIRCUIT
+    limits = constraint_plan(cells, entries, len(probes) + len(tables) + len(leaks) + 1)
+    if limits:
+        bench = header(corner, sorted({copy.cell for copy in limits}), f"javot latch constraints at {corner['name']}")
+        bench.append(".param cmin=2f " + " ".join(f"t{copy.index}={bounds(copy)[0]:.6g}" for copy in limits))
+        for copy in limits:
+            bench += constraint_copy(copy, entries[copy.cell], orders[copy.cell], vdd)
+        bench.append(".end")
+        control += ["source constraints.cir", "alterparam cmin = $value_cmin", "reset"]
+        control += bisection(limits, vdd)
 
     folder.mkdir(parents=True, exist_ok=True)
+    if limits:
+        (folder / "constraints.cir").write_text("\n".join(bench) + "\n")
     (folder / "probe.cir").write_text("\n".join(probe) + "\n")
-    (folder / "main.cir").write_text("\n".join(main) + "\n")
+    for file, (lines, _) in circuits.items():
+        (folder / file).write_text("\n".join(lines) + "\n")
     session = [f"* javot characterisation at {corner['name']}", ".control", "set num_threads=1", "set ngbehavior=hsa",
                *control, "quit", ".endc", ".end"]
     (folder / "session.sp").write_text("\n".join(session) + "\n")
@@ -298,18 +358,18 @@ def figures(found, copy, window, edge, load, vdd):
     """(delay ns, transition ns, internal energy pJ) of one output edge of a table copy.
 
     The load's C V^2 is taken from the rising edge, so rise plus fall is the supply energy beyond the load's."""
-    start = FIRST_EDGE + (window - 1) * HALF_PERIOD
+    start = copy.origin + (window - 1) * copy.period
     delay = need(found, f"{copy.tag}_t{window}") * 1e9 - (start + ramp(SLEWS[copy.slew]) / 2)
     transition = need(found, f"{copy.tag}_s{window}") * 1e9
-    charge = -(need(found, f"{copy.tag}_q{window}") - need(found, f"{copy.tag}_l{window}") * HALF_PERIOD * 1e-9)
+    charge = -(need(found, f"{copy.tag}_q{window}") - need(found, f"{copy.tag}_l{window}") * copy.span * 1e-9)
     energy = charge * vdd * 1e12 - (load * vdd * vdd if edge == "rise" else 0.0)
     if transition <= 0:
         raise CharacterizeError(f"{copy.cell} {copy.arc.related}->{copy.arc.output} {edge}: transition {transition:.4g} ns")
     return delay, transition, energy
 
 
-def collect(found, corner, cells, entries, tables, leaks):
-    """Tables, capacitances and leakage of each cell, in ns, pF, pJ and nW."""
+def collect(found, corner, cells, entries, tables, leaks, limits=()):
+    """Tables, capacitances, leakage and a latch's constraints of each cell, in ns, pF, pJ and nW."""
     vdd = corner["vdd"]
     cmin = need(found, "probe_cmin") * 1e12
     results = {}
@@ -336,13 +396,196 @@ def collect(found, corner, cells, entries, tables, leaks):
     for copy in leaks:
         current = need(found, f"i(vs{copy.index})")
         results[copy.cell]["leakage"][copy.state] = -current * vdd * 1e9
+    for name, constraints in latch_constraints(found, limits).items():
+        results[name]["constraints"] = constraints
+        results[name]["constraint_slews"] = list(LATCH_SLEWS)
+    return results
+
+
+# LATCHES
+def latch_arcs(entry):
+    """The data arc through the open latch and the enable arc, each to every output."""
+    latch = entry.get("latch")
+    if not latch or not {"enable", "data_in"} <= set(latch):
+        raise CharacterizeError(f"{entry['name']}: the cell list gives no latch enable and data_in")
+    enable, data = latch["enable"], latch["data_in"]
+    found = []
+    for output in entry["outputs"]:
+        found += [logic.Arc(data, output, "positive_unate", ((enable, 1),)), logic.Arc(enable, output, "non_unate", ())]
+    return found
+
+
+def latch_states(entry):
+    """Every input state with each stored level that it allows, as ((pin, level), ..., (output, level))."""
+    latch = entry["latch"]
+    found = []
+    for state in logic.states(entry):
+        levels = dict(state)
+        for stored in (0, 1):
+            if levels[latch["enable"]] and stored != levels[latch["data_in"]]:
+                continue
+            found.append(state + tuple((output, stored) for output in entry["outputs"]))
+    return found
+
+
+def pwl(name, node, points):
+    return f"{name} {node} 0 pwl(" + " ".join(f"{time} {volts}" for time, volts in points) + ")"
+
+
+def enable_sources(copy, slew, vdd):
+    """Enable and data sources of an enable-arc copy: the output is set low, then the enable rises twice,
+    first with the data high and then low, and falls between."""
+    rise, origin, period = ramp(slew), copy.origin, copy.period
+    close = origin - ramp(max(SLEWS)) - 0.25
+    enable = [(0, vdd), (close - rise / 2, vdd), (close + rise / 2, 0), (origin, 0), (origin + rise, vdd),
+              (copy.fall_at, vdd), (copy.fall_at + rise, 0), (origin + period, 0), (origin + period + rise, vdd)]
+    first, second = origin - 1.0, copy.fall_at + copy.span + SETTLED
+    data = [(0, 0), (first, 0), (first + STEP, vdd), (second, vdd), (second + STEP, 0)]
+    return [pwl(f"vi{copy.index}", f"i{copy.index}", [(f"{time:.6g}n", f"{volts:.6g}") for time, volts in enable]),
+            pwl(f"vd{copy.index}", f"d{copy.index}", [(f"{time:.6g}n", f"{volts:.6g}") for time, volts in data])]
+
+
+def held(copy, entry, vdd):
+    """nodeset lines that put a leakage copy of a latch in its stored level; nothing for other cells."""
+    if entry["kind"] != "sequential":
+        return []
+    stored = dict(copy.state)[entry["outputs"][0]]
+    try:
+        nets = storage.nets(EXTRACTED / f"{copy.cell}.spice", copy.cell, list(entry.get("storage", {})))
+        levels = storage.levels(entry, stored)
+    except storage.StorageError as error:
+        raise CharacterizeError(str(error)) from None
+    return [".nodeset " + " ".join(f"v(x{copy.index}.{nets[net]})={level * vdd:.6g}" for net, level in levels.items())]
+
+
+def constraint_plan(cells, entries, first):
+    """Setup and hold copies for each data edge at every enable and data slew, and pulse copies storing either level."""
+    found, counter = [], first
+    for name in cells:
+        if entries[name]["kind"] != "sequential":
+            continue
+        for kind in ("setup", "hold"):
+            for edge in (1, 0):
+                for related in range(len(LATCH_SLEWS)):
+                    for slew in range(len(LATCH_SLEWS)):
+                        found.append(Copy(counter, name, kind=kind, edge=edge, related=related, slew=slew))
+                        counter += 1
+        for level in (1, 0):
+            for related in range(len(LATCH_SLEWS)):
+                found.append(Copy(counter, name, kind="pulse", edge=level, related=related))
+                counter += 1
+    return found
+
+
+def bounds(copy):
+    """(passing end, failing end) of a constraint copy's bracket, s."""
+    return (PULSE_BOUND * 1e-9, 0.0) if copy.kind == "pulse" else (BOUND * 1e-9, -BOUND * 1e-9)
+
+
+def expected(copy):
+    """The output level that shows a constraint copy kept its timing: the new level for setup and pulse, the old for hold."""
+    return 1 - copy.edge if copy.kind == "hold" else copy.edge
+
+
+def constraint_copy(copy, entry, order, vdd):
+    """The cell with its enable and data sources; parameter t{index} is the setup, hold or pulse width in s."""
+    latch = entry["latch"]
+    k, edge = copy.index, CONSTRAINT_EDGE * 1e-9
+    enable, data = ramp(LATCH_SLEWS[copy.related]) * 1e-9, ramp(LATCH_SLEWS[copy.slew or 0]) * 1e-9
+    step = STEP * 1e-9
+    if copy.kind == "pulse":
+        peak = f"{{{vdd}*min(1, 0.5 + t{k}/(2*{enable}))}}"
+        gate = [(0, vdd), (0.3e-9, vdd), (0.3e-9 + step, 0), (f"{{{edge - enable / 2}}}", 0),
+                (f"{{{edge} + min({enable}, t{k})/2}}", peak), (f"{{{edge} + t{k} - min({enable}, t{k})/2 + 1e-13}}", peak),
+                (f"{{{edge} + t{k} + {enable / 2}}}", 0)]
+        start = (1 - copy.edge) * vdd
+        move = [(0, start), (0.8e-9, start), (0.8e-9 + step, copy.edge * vdd)]
+    else:
+        gate = [(0, vdd), (edge - enable / 2, vdd), (edge + enable / 2, 0)]
+        at = f"{edge} - t{k}" if copy.kind == "setup" else f"{edge} + t{k}"
+        start = (1 - copy.edge) * vdd
+        move = [(0, start), (f"{{{at} - {data / 2}}}", start), (f"{{{at} + {data / 2}}}", copy.edge * vdd)]
+    lines = instance(copy, entry, order, {latch["data_in"]: f"d{k}"}, latch["enable"], vdd=vdd)
+    text = lambda points: [(time if isinstance(time, str) else f"{time:.6g}", f"{volts:.6g}" if not isinstance(volts, str) else volts)
+                           for time, volts in points]
+    return lines + [pwl(f"vi{k}", f"i{k}", text(gate)), pwl(f"vd{k}", f"d{k}", text(move))]
+
+
+def bisection(copies, vdd, halvings=HALVINGS):
+    """ngspice control lines: each copy at both ends of its bracket, then the bracket halved a fixed number of times.
+
+    Prints TAG_pass and TAG_fail (1 where the copy kept its timing) and TAG_limit, the passing end, in s."""
+    check = f"{CONSTRAINT_END - 0.5:.6g}n"
+    threshold = 0.5 * vdd
+
+    def outcome(copy, name):
+        side = ">" if expected(copy) else "<"
+        output = f"v(o{copy.index}_q)"
+        return [f"meas tran {copy.tag}_v find {output} at={check}", f"if {copy.tag}_v {side} {threshold:.6g}",
+                f"let {name} = 1", "else", f"let {name} = 0", "end"]
+
+    lines = []
+    for end, index in (("pass", 0), ("fail", 1)):
+        lines += [f"alterparam t{copy.index} = {bounds(copy)[index]:.6g}" for copy in copies]
+        lines += ["reset", f"tran 10p {CONSTRAINT_END:.6g}n"]
+        for copy in copies:
+            lines += outcome(copy, f"{copy.tag}_{end}") + [f'echo "{copy.tag}_{end} = $&{copy.tag}_{end}"']
+    for copy in copies:
+        passing, failing = bounds(copy)
+        lines += [f"set {copy.tag}_hi = {passing:.6g}", f"set {copy.tag}_lo = {failing:.6g}"]
+    lines.append(f"repeat {halvings}")
+    for copy in copies:
+        lines += [f"let {copy.tag}_mid = (${copy.tag}_hi + ${copy.tag}_lo) / 2", f'set {copy.tag}_at = "$&{copy.tag}_mid"',
+                  f"alterparam t{copy.index} = ${copy.tag}_at"]
+    lines += ["reset", f"tran 10p {CONSTRAINT_END:.6g}n"]
+    for copy in copies:
+        lines += outcome(copy, f"{copy.tag}_ok")
+        lines += [f"if {copy.tag}_ok > 0.5", f'set {copy.tag}_hi = "${copy.tag}_at"', "else", f'set {copy.tag}_lo = "${copy.tag}_at"', "end"]
+    lines.append("end")
+    lines += [f'echo "{copy.tag}_limit = ${copy.tag}_hi"' for copy in copies]
+    return lines
+
+
+def bracket(found, copy):
+    """Raise unless the copy kept its timing at the passing end of its bracket and lost it at the failing end."""
+    name = f"{copy.cell} {copy.kind} {'rise' if copy.edge else 'fall'}"
+    if need(found, f"{copy.tag}_pass") != 1:
+        raise CharacterizeError(f"{name}: the cell fails at the passing end of the bracket, {bounds(copy)[0] * 1e9:.4g} ns")
+    if need(found, f"{copy.tag}_fail") != 0:
+        raise CharacterizeError(f"{name}: the cell still passes at the failing end of the bracket, {bounds(copy)[1] * 1e9:.4g} ns")
+
+
+def worst(values):
+    """The longest of several limits, any of which a user may meet."""
+    if not values:
+        raise CharacterizeError("no limit to pick from")
+    return max(values)
+
+
+def latch_constraints(found, copies):
+    """{cell: {"setup": {"rise": rows, "fall": rows}, "hold": ..., "pulse": row}}, ns, rows by enable slew then data slew.
+
+    A pulse is the worst of storing either level, and no shorter than its own edges."""
+    results = {}
+    for copy in copies:
+        bracket(found, copy)
+        limit = need(found, f"{copy.tag}_limit") * 1e9
+        cell = results.setdefault(copy.cell, {"setup": {}, "hold": {}, "pulse": {}})
+        if copy.kind == "pulse":
+            cell["pulse"].setdefault(copy.related, []).append(limit)
+        else:
+            rows = cell[copy.kind].setdefault("rise" if copy.edge else "fall", [[None] * len(LATCH_SLEWS) for _ in LATCH_SLEWS])
+            rows[copy.related][copy.slew] = limit
+    for cell in results.values():
+        cell["pulse"] = [max(worst(cell["pulse"][related]), ramp(LATCH_SLEWS[related])) for related in sorted(cell["pulse"])]
     return results
 
 
 # SESSION
 def run(corner, cells, entries, folder):
     folder = Path(folder)
-    _, tables, leaks = decks(corner, cells, entries, folder)
+    probes, tables, leaks = decks(corner, cells, entries, folder)
+    limits = constraint_plan(cells, entries, len(probes) + len(tables) + len(leaks) + 1)
     log = folder / "session.log"
     try:
         done = subprocess.run(["ngspice", "-b", "session.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
@@ -353,7 +596,7 @@ def run(corner, cells, entries, folder):
     log.write_text(done.stdout + done.stderr)
     if done.returncode:
         raise CharacterizeError(f"ngspice at {corner['name']} exited with {done.returncode}; see {log}")
-    return collect(values(done.stdout), corner, cells, entries, tables, leaks)
+    return collect(values(done.stdout), corner, cells, entries, tables, leaks, limits)
 
 
 def characterize(corner_name, out, work):
@@ -362,9 +605,10 @@ def characterize(corner_name, out, work):
     if corner_name not in known:
         raise CharacterizeError(f"no corner {corner_name} in {CORNERS.name}")
     corner = known[corner_name]
-    cells = [name for name, entry in entries.items() if entry.get("drawn") and entry["kind"] == "logic"]
+    timed = ("logic", "sequential")
+    cells = [name for name, entry in entries.items() if entry.get("drawn") and entry["kind"] in timed]
     results = run(corner, cells, entries, Path(work) / corner_name)
-    others = [entry for name, entry in entries.items() if entry.get("drawn") and entry["kind"] != "logic"]
+    others = [entry for name, entry in entries.items() if entry.get("drawn") and entry["kind"] not in timed]
     text = liberty.library(library_name(corner), corner, results, others, load())
     path = Path(out) / f"{library_name(corner)}.lib"
     path.write_text(text)

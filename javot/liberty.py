@@ -1,5 +1,3 @@
-"""Liberty writing and reading for the javot libraries."""
-
 import re
 from pathlib import Path
 
@@ -8,6 +6,7 @@ from . import logic
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 DELAY_TABLES = TABLES[:4]
 BODY_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+CONSTRAINT_POINTS = 2               # enable and data slews of a latch's constraint tables
 
 
 class LibertyError(Exception):
@@ -96,6 +95,10 @@ def header(name, corner, rules):
         lines += [f'    {kind} ("{template}") {{', f'        variable_1 : "{variable}";',
                   '        variable_2 : "total_output_net_capacitance";',
                   '        index_1 ("1, 2, 3, 4, 5, 6, 7");', '        index_2 ("1, 2, 3, 4, 5, 6, 7");', "    }"]
+    points = ", ".join(str(point + 1) for point in range(CONSTRAINT_POINTS))
+    lines += [f'    lu_table_template ("constraint_{CONSTRAINT_POINTS}x{CONSTRAINT_POINTS}") {{', '        variable_1 : "related_pin_transition";',
+              '        variable_2 : "constrained_pin_transition";', f'        index_1 ("{points}");', f'        index_2 ("{points}");', "    }",
+              f'    lu_table_template ("pulse_{CONSTRAINT_POINTS}") {{', '        variable_1 : "related_pin_transition";', f'        index_1 ("{points}");', "    }"]
     return lines
 
 
@@ -166,6 +169,83 @@ def logic_cell(name, result, rules):
     return lines + ["    }"]
 
 
+def timing_groups(related, found, slews, loads, name, output, sense, kind):
+    """The timing and internal_power groups of one arc."""
+    for table_kind in TABLES:
+        check_table(f"{name}/{related}->{output}/{table_kind}", slews, loads, found[table_kind])
+    lines = ["            timing () {", f'                related_pin : "{related}";', f'                timing_sense : "{sense}";',
+             f'                timing_type : "{kind}";']
+    for table_kind in DELAY_TABLES:
+        lines += table(table_kind, "delay_7x7", slews, loads, found[table_kind], 16)
+    lines += ["            }", "            internal_power () {", f'                related_pin : "{related}";']
+    for table_kind in ("rise_power", "fall_power"):
+        lines += table(table_kind, "energy_7x7", slews, loads, found[table_kind], 16)
+    return lines + ["            }"]
+
+
+def constraint_table(kind, values, slews, indent):
+    """A 3 x 3 table over enable and data slew, or a row over enable slew."""
+    pad = " " * indent
+    if len(slews) != CONSTRAINT_POINTS:
+        raise LibertyError(f"{kind}: {len(slews)} slews where the templates have {CONSTRAINT_POINTS}")
+    if isinstance(values[0], list):
+        check_table(kind, slews, slews, values)
+        return table(kind, f"constraint_{CONSTRAINT_POINTS}x{CONSTRAINT_POINTS}", slews, slews, values, indent)
+    if len(values) != len(slews) or any(value is None for value in values):
+        raise LibertyError(f"{kind}: {len(values)} entries for {len(slews)} slews")
+    return [f'{pad}{kind} ("pulse_{CONSTRAINT_POINTS}") {{', f'{pad}    index_1 ("{row(slews)}");', f'{pad}    values ("{row(values)}");', f"{pad}}}"]
+
+
+def input_pin(name, pin, result, extra=()):
+    found = result["capacitance"].get(pin)
+    if not found:
+        raise LibertyError(f"{name}: no capacitance measured for {pin}")
+    rise, fall = max(found["rise_capacitance"]), max(found["fall_capacitance"])
+    return [f'        pin ("{pin}") {{', '            direction : "input";', f"            capacitance : {number((rise + fall) / 2)};",
+            f"            rise_capacitance : {number(rise)};", f"            fall_capacitance : {number(fall)};",
+            '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";', *extra, "        }"]
+
+
+def latch_cell(name, result, rules):
+    """A latch: the latch group, its data and enable arcs, setup and hold against the closing enable edge and the
+    enable's least pulse width."""
+    entry, slews, loads = result["entry"], result["slews"], result["loads"]
+    enable, data = entry["latch"]["enable"], entry["latch"]["data_in"]
+    leakage, constraints = result["leakage"], result.get("constraints")
+    if not leakage:
+        raise LibertyError(f"{name}: no leakage states")
+    if not constraints:
+        raise LibertyError(f"{name}: no setup, hold or pulse width measured")
+    limits = result["constraint_slews"]
+    lines = [f'    cell ("{name}") {{', f"        area : {number(area(entry, rules))};",
+             f"        cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};"]
+    for state, watts in sorted(leakage.items()):
+        lines += ["        leakage_power () {", f'            when : "{logic.condition(state)}";', f"            value : {number(watts)};", "        }"]
+    lines += pg_pins(BODY_PINS)
+    lines += ['        latch ("IQ", "IQN") {', f'            enable : "{enable}";', f'            data_in : "{data}";', "        }"]
+    checks = []
+    for kind in ("setup", "hold"):
+        checks += ["            timing () {", f'                related_pin : "{enable}";', f'                timing_type : "{kind}_falling";']
+        for edge in ("rise", "fall"):
+            checks += constraint_table(f"{edge}_constraint", constraints[kind][edge], limits, 16)
+        checks.append("            }")
+    lines += input_pin(name, data, result, checks)
+    pulse = ["            timing () {", f'                related_pin : "{enable}";', '                timing_type : "min_pulse_width";',
+             *constraint_table("rise_constraint", constraints["pulse"], limits, 16), "            }"]
+    lines += input_pin(name, enable, result, ['            clock : "true";', *pulse])
+    for output in entry["outputs"]:
+        lines += [f'        pin ("{output}") {{', '            direction : "output";', '            function : "IQ";',
+                  f"            max_capacitance : {number(loads[-1])};", '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+        for arc, found in result["arcs"].items():
+            if arc.output != output:
+                continue
+            latched = arc.related == enable
+            lines += timing_groups(arc.related, found, slews, loads, name, output, "non_unate" if latched else arc.sense,
+                                   "rising_edge" if latched else "combinational")
+        lines.append("        }")
+    return lines + ["    }"]
+
+
 def physical_cell(entry, rules):
     """A tap or filler: area and rails, and never used by synthesis."""
     name = entry["name"]
@@ -176,7 +256,8 @@ def physical_cell(entry, rules):
 def library(name, corner, results, others, rules):
     lines = header(name, corner, rules)
     for cell in sorted(results):
-        lines += logic_cell(cell, results[cell], rules)
+        write = latch_cell if results[cell]["entry"]["kind"] == "sequential" else logic_cell
+        lines += write(cell, results[cell], rules)
     for entry in sorted(others, key=lambda entry: entry["name"]):
         lines += physical_cell(entry, rules)
     return "\n".join(lines + ["}", ""])

@@ -1,5 +1,3 @@
-"""Verilog models from the committed tt Liberty: function from the cell list, specify delays at the FO4 point."""
-
 import argparse
 import bisect
 import sys
@@ -66,8 +64,11 @@ def model(entry, group):
         lines.append(f"  input {', '.join(entry['inputs'])};")
     lines.append(f"  inout {', '.join(port for port in ports if port in POWER)};")
     paths = []
+    latch = entry.get("latch") if entry["kind"] == "sequential" else None
+    if latch:
+        lines += ["  reg IQ;", "", f"  always @({latch['data_in']} or {latch['enable']})", f"    if ({latch['enable']}) IQ = {latch['data_in']};"]
     for output in entry["outputs"]:
-        lines += ["", f"  assign {output} = {expression(entry['function'][output])};"]
+        lines += ["", f"  assign {output} = {'IQ' if latch else expression(entry['function'][output])};"]
         if group is None:
             raise VerilogError(f"{name} is not in the tt Liberty")
         pins = {pin.name: pin for pin in group.all("pin")}
@@ -81,7 +82,10 @@ def model(entry, group):
             rise, fall = (lookup(*tables[kind], slew, load) for kind in ("cell_rise", "cell_fall"))
             condition = timing.get("when")
             head = f"if ({expression(condition)}) " if condition else ("ifnone " if _conditional(pins[output], related) else "")
-            paths.append(f"    {head}({related} => {output}) = ({rise:.4f}, {fall:.4f});")
+            if timing.get("timing_type") == "rising_edge":
+                paths.append(f"    (posedge {related} => ({output} +: {latch['data_in']})) = ({rise:.4f}, {fall:.4f});")
+            else:
+                paths.append(f"    {head}({related} => {output}) = ({rise:.4f}, {fall:.4f});")
     if paths:
         lines += ["", "  specify", *paths, "  endspecify"]
     return "\n".join(lines + ["endmodule", "`endcelldefine", ""])

@@ -10,7 +10,7 @@ SPACE = li1["space"]
 GAP = 2 * budget["side_margin"]                  # diffusion to diffusion between strips, difftap.3
 PFET = RULES["device"]["min_width"]
 
-cell = Cell("jv_dice_1", sites=25)
+cell = Cell("jv_dice_1", sites=29)
 
 # LEVELS
 # Contacts and vias sit on four heights: a low and a high contact row in the gap between n and p,
@@ -124,9 +124,9 @@ rise(up0.nodes[0], LOW)
 cell.via(up0.nodes[0].centre, LOW)
 s3n = rise(un0.nodes[1], HIGH)
 
-# WRITE STACKS FOR S3 AND S1: pulled low while GATE and D are high
+# WRITE STACKS FOR S3 AND S1: pulled low while G and D are high
 wq, _ = strips(max(un0.nodes[-1].x2 + GAP, up0.nodes[-1].contact[1] + SPACE - licon["diffusion_enclosure"]),
-               ["S3", None, "VGND", None, "S1"], None, ["D", "GATE", "GATE", "D"], gap=RULES["poly"]["space"])
+               ["S3", None, "VGND", None, "S1"], None, ["D", "G", "G", "D"], gap=RULES["poly"]["space"])
 rails(wq)
 s3w = rise(wq.nodes[0], T3)
 across(s3n[0], s3w[2], HIGH)
@@ -151,7 +151,7 @@ d_pad = inv_n.nodes[1].centre
 cell.poly_contact(d_pad, LOW, join=inv_n.gates[0], poly_wide=True)
 cell.via(d_pad, LOW)
 
-# WRITE STACKS FOR S2 AND S0: pulled low while GATE is high and D low
+# WRITE STACKS FOR S2 AND S0: pulled low while G is high and D low
 # The DB contact sits above and beside the D contact, clear of it by poly.2 across the corner.
 rise_between = HIGH - HALF - licon["poly_enclosure_end"] - BRIDGE_TOP
 clear = math.ceil(math.sqrt(RULES["poly"]["space"] ** 2 - rise_between ** 2) / 0.005) * 0.005
@@ -159,7 +159,7 @@ db_pad = d_pad + HALF + licon["poly_enclosure_end"] + clear + HALF + licon["poly
 cell.poly_contact(db_pad, HIGH)
 across(db[0], db_pad + HALF + END, HIGH)
 wp, _ = strips(db_pad + HALF + END + SPACE - licon["diffusion_enclosure"], ["S2", None, "VGND", None, "S0"], None,
-               ["DB", "GATE", "GATE", "DB"], gap=RULES["poly"]["space"])
+               ["DB", "G", "G", "DB"], gap=RULES["poly"]["space"])
 rails(wp)
 rise(wp.nodes[0], HIGH)
 cell.via(wp.nodes[0].centre, HIGH)
@@ -175,22 +175,37 @@ for gate in (dp1, dp2):
     column_poly(gate, wp.y2, BUS[1])
 cell.poly(db_pad, BUS[0], dp2[1], BUS[1])
 
-# PINS
-# D and GATE leave their met1 a pin's via width before the track column that the router reaches them on.
-pin_via = wp.nodes[-1].x2 + SPACE
-pin_right = cell.width - budget["side_margin"]
-d_pin = wire(pin_via - HALF, LOW - HALF - 0.1, pin_right, LOW + HALF)
-gate_pin = wire(pin_via - HALF, T3 - HALF - 0.1, pin_right, T3 + HALF)
-cell.via(pin_via, LOW)
-cell.via(pin_via, T3)
+# D PIN
+# The router reaches a pin through an mcon on a track column, so D's met1 stops short of that column and the
+# pin column keeps clear of S0's track.
+TRACK = RULES["tracks"]["vertical"]
+reach = HALF + mcon["met1_enclosure_end"] + RULES["met1"]["space"]
+d_column = math.ceil((max(wp.nodes[-1].centre + HALF, d_pad) + 2 * reach + HALF - TRACK["offset"]) / TRACK["pitch"]) * TRACK["pitch"] + TRACK["offset"]
+d_via = d_column - 2 * reach - HALF
+cell.via(d_via, LOW)
+d_pin = wire(d_via - HALF, LOW - HALF, d_column + HALF, LOW + HALF)
+
+# GATE BUFFER: the stacks see a sharp edge whatever the slew at the pin
+gn, gp = strips(d_pin[2] + SPACE - licon["diffusion_enclosure"], ["G", "VGND"], ["G", "VPWR"], ["GB"])
+rails(gn, gp)
+cell.column(gn.nodes[0], to=gp.nodes[0].licons[-1][1] + END)
+cell.via(gn.nodes[0].centre, T3)
+gb_pad = cell.poly_contact(gn.nodes[1].centre, HIGH, join=gn.gates[0])
+# The GATE contact sits on a track column, where the router reaches it.
+gate_column = math.ceil((gn.nodes[-1].x2 + 2 * budget["side_margin"] + licon["diffusion_enclosure"] + HALF - TRACK["offset"]) / TRACK["pitch"])
+bn, bp = strips(gate_column * TRACK["pitch"] + TRACK["offset"] - licon["diffusion_enclosure"] - HALF, ["VGND", "GB"], ["VPWR", "GB"], ["GATE"])
+rails(bn, bp)
+gb = cell.column(bn.nodes[1], to=bp.nodes[1].licons[-1][1] + END)
+across(gb_pad[0], gb[2], HIGH)
+gate_pin = cell.poly_contact(bn.nodes[0].centre, LOW, join=bn.gates[0])
 
 # MET1 TRACKS
 track(an.nodes[0].centre, wp.nodes[-1].centre, T0)                  # S0
 track(s1_left, wq.nodes[-1].centre, LOW)                             # S1
 track(ap.nodes[0].centre, wp.nodes[0].centre, HIGH)                  # S2
 track(ap.nodes[2].centre, wq.nodes[0].centre, T3)                    # S3
-track(gate_q, pin_via, T3)                                           # GATE
-track(d_pad, pin_via, LOW)                                           # D
+track(gate_q, gn.nodes[0].centre, T3)                                # G
+track(d_pad, d_via, LOW)                                             # D
 
 # LABELS
 for net, x, y in (("S0", an.nodes[0].centre, T0), ("S1", an.nodes[2].centre, LOW),

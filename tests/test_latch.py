@@ -1,0 +1,190 @@
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+from javot import characterize, liberty, logic, rules, verilog
+from javot.characterize import CharacterizeError, Copy
+from tests.cases import liberty_cells as cells
+
+SESSION = Path(__file__).resolve().parent / "cases" / "characterize_session.txt"
+VDD = 1.8
+RESOLUTION = 2 * characterize.BOUND / 2 ** characterize.HALVINGS  # ns
+
+
+def simulate(lines):
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "deck.sp").write_text("\n".join(lines) + "\n")
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    if done.returncode:
+        raise AssertionError(f"ngspice exited with {done.returncode}: {done.stderr[-400:]}")
+    return done.stdout
+
+
+def found_bracket(copy, passing, failing, limit=0.3e-9):
+    return {f"{copy.tag}_pass": passing, f"{copy.tag}_fail": failing, f"{copy.tag}_limit": limit}
+
+
+# BISECTION IN NGSPICE
+class BisectionTest(unittest.TestCase):
+    """A behavioural output keeps its timing once the parameter passes a threshold, as a latch's data does."""
+
+    def run_bisection(self, threshold):
+        copy = Copy(3, "toy", kind="setup", edge=1, slew=0, related=0)
+        deck = ["* bisection of a threshold", f".param t3={characterize.bounds(copy)[0]:.6g}",
+                f"b3 o3_q 0 v={{t3 > {threshold:.6g} ? {VDD} : 0}}", "r3 o3_q 0 1k", ".control",
+                *characterize.bisection([copy], VDD), "quit", ".endc", ".end"]
+        return copy, characterize.values(simulate(deck))
+
+    def test_limit_within_one_halving_above_threshold(self):
+        for threshold in (0.37e-9, -0.81e-9):
+            copy, found = self.run_bisection(threshold)
+            characterize.bracket(found, copy)
+            limit = found[f"{copy.tag}_limit"] * 1e9
+            self.assertGreaterEqual(limit, threshold * 1e9)
+            self.assertLessEqual(limit - threshold * 1e9, RESOLUTION * 1.001)
+
+    def test_threshold_just_past_the_passing_end_fails(self):
+        copy, found = self.run_bisection(characterize.BOUND * 1e-9 + 1e-12)
+        with self.assertRaisesRegex(CharacterizeError, "fails at the passing end"):
+            characterize.bracket(found, copy)
+
+    def test_threshold_just_past_the_failing_end_fails(self):
+        copy, found = self.run_bisection(-characterize.BOUND * 1e-9 - 1e-12)
+        with self.assertRaisesRegex(CharacterizeError, "still passes at the failing end"):
+            characterize.bracket(found, copy)
+
+
+# BRACKET CHECK
+class BracketTest(unittest.TestCase):
+    copy = Copy(7, "jv_dice_1", kind="hold", edge=0, slew=1, related=2)
+
+    def test_passing_and_failing_ends_accepted(self):
+        characterize.bracket(found_bracket(self.copy, 1, 0), self.copy)
+
+    def test_low_end_must_pass(self):
+        with self.assertRaisesRegex(CharacterizeError, "hold fall: the cell fails at the passing end"):
+            characterize.bracket(found_bracket(self.copy, 0, 0), self.copy)
+
+    def test_high_end_must_fail(self):
+        with self.assertRaisesRegex(CharacterizeError, "still passes at the failing end"):
+            characterize.bracket(found_bracket(self.copy, 1, 1), self.copy)
+
+    def test_missing_result_fails(self):
+        found = found_bracket(self.copy, 1, 0)
+        del found[f"{self.copy.tag}_fail"]
+        with self.assertRaisesRegex(CharacterizeError, "k7_fail"):
+            characterize.bracket(found, self.copy)
+
+    def test_failed_measure_fails(self):
+        text = SESSION.read_text() + " meas tran k7_v find v(o7_q) at=13.5n failed!\n"
+        with self.assertRaisesRegex(CharacterizeError, "k7_v"):
+            characterize.values(text)
+
+
+# WORST OF SEVERAL LIMITS
+class WorstTest(unittest.TestCase):
+    def test_longest_in_either_order(self):
+        self.assertEqual(characterize.worst([0.21, 0.34]), 0.34)
+        self.assertEqual(characterize.worst([0.34, 0.21]), 0.34)
+
+    def test_nothing_to_pick_fails(self):
+        with self.assertRaises(CharacterizeError):
+            characterize.worst([])
+
+    def pulses(self, first, second):
+        copies = [Copy(index, "jv_dice_1", kind="pulse", edge=level, related=0) for index, level in ((1, 1), (2, 0))]
+        found = found_bracket(copies[0], 1, 0, first * 1e-9) | found_bracket(copies[1], 1, 0, second * 1e-9)
+        return characterize.latch_constraints(found, copies)["jv_dice_1"]["pulse"]
+
+    def test_pulse_is_the_worst_level_in_either_order(self):
+        self.assertAlmostEqual(self.pulses(0.21, 0.34)[0], 0.34)
+        self.assertAlmostEqual(self.pulses(0.34, 0.21)[0], 0.34)
+
+    def test_pulse_no_shorter_than_its_edges(self):
+        shortest = characterize.ramp(characterize.LATCH_SLEWS[0])
+        self.assertAlmostEqual(self.pulses(0.001, 0.002)[0], shortest)
+
+
+# TABLES FROM LIMITS
+class ConstraintTablesTest(unittest.TestCase):
+    def test_rows_by_enable_then_data_slew(self):
+        entries = rules.library()
+        copies = characterize.constraint_plan(["jv_inv_1", "jv_dice_1"], entries, 10)
+        points = len(characterize.LATCH_SLEWS)
+        self.assertEqual(len(copies), 2 * 2 * points ** 2 + 2 * points)
+        found = {}
+        for copy in copies:
+            value = 100 * copy.related + 10 * (copy.slew or 0) + copy.edge if copy.kind != "pulse" else 5
+            found |= found_bracket(copy, 1, 0, value * 1e-9 * (1 if copy.kind == "setup" else -1 if copy.kind == "hold" else 1))
+        tables = characterize.latch_constraints(found, copies)["jv_dice_1"]
+        self.assertAlmostEqual(tables["setup"]["rise"][1][0], 101)
+        self.assertAlmostEqual(tables["setup"]["fall"][0][1], 10)
+        self.assertAlmostEqual(tables["hold"]["rise"][1][1], -111)
+        self.assertEqual(len(tables["pulse"]), points)
+        for value in tables["pulse"]:
+            self.assertAlmostEqual(value, 5)
+
+    def test_latch_without_enable_fails(self):
+        entry = dict(rules.library()["jv_dice_1"])
+        del entry["latch"]
+        with self.assertRaisesRegex(CharacterizeError, "no latch enable"):
+            characterize.latch_arcs(entry)
+
+    def test_states_keep_the_open_latch_transparent(self):
+        states = characterize.latch_states(rules.library()["jv_dice_1"])
+        self.assertEqual(len(states), 6)
+        for state in states:
+            levels = dict(state)
+            if levels["GATE"]:
+                self.assertEqual(levels["Q"], levels["D"])
+
+
+# LIBERTY AND VERILOG
+def latch_result(constraints=True):
+    entry = rules.library()["jv_dice_1"]
+    arcs = {arc: {kind: [[cells.rising(kind, index, slew, load) for load in cells.LOADS] for slew in cells.SLEWS] for kind in liberty.TABLES}
+            for index, arc in enumerate(characterize.latch_arcs(entry))}
+    result = {"entry": entry, "slews": list(cells.SLEWS), "loads": list(cells.LOADS), "arcs": arcs,
+              "capacitance": {pin: {"rise_capacitance": [0.002], "fall_capacitance": [0.003]} for pin in entry["inputs"]},
+              "leakage": {state: 1.0 + index for index, state in enumerate(characterize.latch_states(entry))},
+              "constraint_slews": list(characterize.LATCH_SLEWS)}
+    if constraints:
+        points = range(len(characterize.LATCH_SLEWS))
+        grid = [[0.1 * (row + 1) + 0.01 * column for column in points] for row in points]
+        result["constraints"] = {"setup": {"rise": grid, "fall": grid}, "hold": {"rise": grid, "fall": grid}, "pulse": [0.2 + row for row in points]}
+    return result
+
+
+class LatchViewsTest(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.path = Path(folder.name) / "javot.lib"
+        self.path.write_text(liberty.library(cells.NAME, cells.CORNER, {"jv_dice_1": latch_result()}, [], cells.RULES))
+        self.group = liberty.read(self.path).all("cell")[0]
+
+    def test_latch_group_and_constraints(self):
+        latch, = self.group.all("latch")
+        self.assertEqual((latch.get("enable"), latch.get("data_in")), ("GATE", "D"))
+        pins = {pin.name: pin for pin in self.group.all("pin")}
+        kinds = sorted(timing.get("timing_type") for timing in pins["D"].all("timing"))
+        self.assertEqual(kinds, ["hold_falling", "setup_falling"])
+        pulse, = pins["GATE"].all("timing")
+        self.assertEqual(pulse.get("timing_type"), "min_pulse_width")
+        arcs = sorted((timing.get("related_pin"), timing.get("timing_type")) for timing in pins["Q"].all("timing"))
+        self.assertEqual(arcs, [("D", "combinational"), ("GATE", "rising_edge")])
+
+    def test_missing_constraints_fail(self):
+        with self.assertRaisesRegex(liberty.LibertyError, "no setup, hold or pulse width"):
+            liberty.library(cells.NAME, cells.CORNER, {"jv_dice_1": latch_result(False)}, [], cells.RULES)
+
+    def test_verilog_is_a_latch_with_both_paths(self):
+        text = verilog.model(rules.library()["jv_dice_1"], self.group)
+        self.assertIn("if (GATE) IQ = D;", text)
+        self.assertRegex(text, r"\(posedge GATE => \(Q \+: D\)\) = \([\d.]+, [\d.]+\);")
+        self.assertRegex(text, r"\(D => Q\) = \([\d.]+, [\d.]+\);")
+
+
+if __name__ == "__main__":
+    unittest.main()
