@@ -54,8 +54,9 @@ verilog: $(VERILOG)
 $(VERILOG) &: lib/javot__tt_025C_1v80.lib javot/verilog.py javot/liberty.py cells/library.toml | build/views
 	$(PYTHON) -m javot.verilog
 
-# Copies the built views over the committed ones; CI never runs this.
-views: all
+# Copies the built views over the committed ones; CI never runs this. The Verilog is remade after the
+# Liberty is copied, since it reads the committed tt Liberty.
+views: gds lef extract liberty
 	cp $(LIBERTY) lib/
 	$(MAKE) verilog
 	for cell in $(CELLS); do cp build/views/$$cell.lef build/views/$$cell.v cells/$$cell/; done

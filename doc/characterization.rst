@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-Every drawn logic cell is characterised by ``javot.characterize`` on the netlist that
+Every drawn logic cell and latch is characterised by ``javot.characterize`` on the netlist that
 ``signoff extract`` writes (Magic, wiring capacitance, no resistance), with the kit's combined
 models. Each corner is one ngspice batch session in its own folder under ``build/characterize/``,
 with one thread, and the two CI corners run side by side.
@@ -39,9 +39,60 @@ leakage              every input state, and the mean as ``cell_leakage_power``
 simulator options    KLU, gear, reltol 1e-3, trtol 0.15, chgtol 1e-16
 ===================  =================================================================
 
+Latches
+-------
+
+A latch (jv_dice_1) is characterised in the same session, after the logic cells, in three more
+circuits.
+
+- The latch table circuit holds a copy for every slew and load of two arcs. The data arc runs with
+  the enable tied high, D rising and 8.5 ns later falling. The enable arc sets the copy low, raises
+  D, then raises the enable, drops it, lowers D and raises the enable again, so Q rises on the first
+  measured enable edge and falls on the second. Each supply integral covers the 4 ns after a
+  measured edge, and the enable's fall capacitance comes from the 4 ns after its own fall. The
+  transient's longest step is 50 ps.
+- The latch's leakage copies, every input state with each level it can hold, sit in a small circuit
+  of their own: one operating point, with a ``.nodeset`` on the labelled storage nets for the
+  stored level. In the large table circuit the solver may step its sources up from zero, which
+  drops the nodeset, and a transient that writes the level first still carries the slow charging
+  of the write stacks' inner nodes 20 ns later (3.8 nW against 0.51 nW settled, D high and Q low
+  at tt). The characteriser stops if a copy's Q is not at its stored level.
+- The constraint circuit holds a copy for setup and for hold of each D edge at every enable and
+  data slew, and one for the enable's pulse width storing either level. Each copy's time is a
+  parameter. The session first runs every copy at both ends of its bracket and then halves the
+  brackets a fixed number of times, one transient per halving. A setup or pulse copy passes when Q
+  holds the new level 4.5 ns after the enable edge; a hold copy passes only when Q never crosses
+  half its swing, the rule signoff's arcs check applies to an output that should stand. The
+  characteriser stops unless each copy passed at the passing end and failed at the failing end.
+
+===================  =================================================================
+item                 value
+===================  =================================================================
+delay, slew, energy  7 x 7 over the same slew index and the cell's own load axis
+setup and hold       2 x 2 over enable slew and data slew, 0.01 and 1.5 ns; the data
+                     edge at its 50% point against the enable's falling 50% point
+bracket              -1.5 to 1.5 ns for setup and hold, 0 to 2.5 ns for the pulse,
+                     9 halvings (6 ps and 5 ps)
+pulse width          high pulse, 50% to 50%, the worse of storing 1 and storing 0 and
+                     never shorter than its own edges (slew / 0.6)
+leakage              every input state with each level it can hold, six in all
+===================  =================================================================
+
+The Liberty cell has a ``latch`` group (enable GATE, data_in D), a combinational positive unate
+arc from D and a ``rising_edge`` arc from GATE to Q, ``setup_falling`` and ``hold_falling``
+timing on D and ``min_pulse_width`` on GATE.
+
+One figure is cross-checked outside the session by a study script,
+``PYTHONPATH=. python3 study/latch_setup.py [--corner ss --liberty lib/javot__ss_025C_1v80.lib]``:
+a plain transient deck of one jv_dice_1 with a 2 fF load, D rising against GATE falling at the
+fastest slews, led by the Liberty's setup plus and minus 15 ps. It exits non-zero unless Q captures
+at the longer lead and misses at the shorter. At tt (setup 0.123 ns) and ss (0.193 ns) it captures
+and misses as stated.
+
 The Verilog models take each ``specify`` delay from the committed tt Liberty at the FO4 point: a
 load of four times the related input's capacitance, and an input slew that settles to the cell's
-own output transition at that load.
+own output transition at that load. A latch's model holds its level in a register that follows D
+while GATE is high, with the GATE path written as ``(posedge GATE => (Q +: D))``.
 
 A well tap has no logic or arc. In place of both, ``benches/tap.sp`` shows that jv_tap_1 carries
 no current between the rails, and ``signoff run`` judges it as the row ``tap_current``.

@@ -56,14 +56,20 @@ First review
      - GDS is not committed, so a fault patch on a layout script leaves the old GDS in the copy.
      - serious
      - Each ``[[fault]]`` has a ``build`` step that remakes what its patch touches.
-     - No fault is entered yet (``plan:fault:*``).
+     - ``signoff run --only faults`` with dice_d_gate_swap and dice_cut_coupling, each a layout
+       patch rebuilt by ``make gds``; the other faults are ``plan:fault:*``.
    * - 7
      - A current source on a misspelt or merged net makes a floating node, and the injection lands
        nowhere.
      - serious
      - The upset bench reads labelled storage nets from the extracted netlist and fails on a
        missing one, and checks its bisection bracket.
-     - ``plan:bench:upset``.
+     - jv_dice_1 labels its storage nets S0, S1, S2 and S3 in the top cell, and
+       ``javot.storage.nets`` reads them from an extracted netlist; ``tests/test_storage.py``
+       fails it on a missing, misspelt or other cell's net. The latch characteriser holds its
+       leakage copies by a nodeset on the same nets, so it stops on a missing label too. It
+       checks each constraint bracket, and ``tests/test_latch.py`` fails it on a bracket that
+       misses at either end. The bench itself: ``plan:bench:upset``.
    * - 8
      - Seven ring stages plus a separate enable NAND make eight inversions, and the ring latches.
      - critical

@@ -126,8 +126,70 @@ cell          fold                                                   sites  kit 
 ============  =====================================================  =====  ==========  =======
 jv_inv_1      p 2 x 0.5 um (VPWR, Y, VPWR), n 1 x 0.42 um              3     inv_1         3
 jv_nand2_1    p 0.75 um each, one finger; n 0.42 um series stack       3     nand2_1       3
+jv_dice_1     23 fingers of 0.42 um and one 0.84 um pfet, see below   29     dlxtp_1      12
 jv_tap_1      substrate tie and well tie in one 0.17 um column         1     tapvpwrvgnd_1 1
 ============  =====================================================  =====  ==========  =======
 
-None of the three is wider than the kit's cell of the same function, and each is 12.5% smaller in
-area because the row is lower.
+None of the logic cells is wider than the kit's cell of the same function, and each is 12.5% smaller
+in area because the row is lower. jv_dice_1 is 2.4 times as wide as the kit's plain latch, for the
+reasons below.
+
+DICE latch
+----------
+
+jv_dice_1 stores its bit on four nodes S0 to S3 in a ring. Each node is pulled up by a pfet whose
+gate is the node before it and pulled down by an nfet whose gate is the node after it, so S0 and S2
+hold D and S1 and S3 hold its complement. A disturbed node cannot flip its neighbours, because each
+of them is still held by its other device. The pairs that hold the same level, S0 with S2 and S1 with
+S3, must not be hit together.
+
+The latch is written through both pairs. While GATE is high, S0 and S2 are pulled low through a stack
+gated by DB (D inverted) and the buffered gate G, and S1 and S3 through a stack gated by D and G. The
+ring does the rest. GATE drives one inverter only, and the second inverter of the buffer gives every
+stack a sharp G edge. Without it, a slow GATE edge and a slow D edge together leave both stack devices
+half on, and the stack loses to the ring's pfet: a 1.5 ns GATE slew with a 1.5 ns D slew failed to
+write at any setup time in a transient of the extracted cell at tt. Q is S1 inverted, from an output
+inverter with a 0.84 um pfet.
+
+=============  ===========================================================================
+device         fold
+=============  ===========================================================================
+ring           8 fingers of 0.42 um; a pair of columns (gS1, gS2) sharing VGND and VPWR,
+               and the columns gS3 and gS0 each alone
+write stacks   8 nfets of 0.42 um in two strips, S3 and S1 with the D stacks, S2 and S0
+               with the DB stacks; each stack's top is its own diffusion, wired to its node
+inverters      DB, GB and G of 0.42 um; Q with a 0.84 um pfet
+=============  ===========================================================================
+
+The write stacks sit in a block of their own at the right, with D and GATE, so that only the four
+storage nets run along the cell. They do so on the four met1 tracks, one net each (S0 at 0.495 um,
+S1 at 0.93 um, S2 at 1.405 um, S3 at 1.885 um), and li1 carries each node to its track. Inside the
+write block D and DB run on poly buses across their stacks, and G on the top met1 track once S3's
+track has ended. Met1 stays clear of the rails, and of the pins, which are reached at D (11.27 um,
+0.85 um) and GATE (12.65 um, 0.85 um).
+
+The storage nets carry labels S0 to S3 in the top cell as text on met1's drawing layer (68/20) over
+each net's first via. Magic reads such text as a net name, so the netlist that ``signoff extract``
+writes keeps them (in lower case), while the LEF writer reads pin labels only from 67/5 and 68/5 and
+leaves them out. ``javot.storage`` finds them in an extracted netlist, and fails on a missing one.
+
+The same-level pairs are kept apart. ``python3 study/dice_spacing.py`` measures the layout script's
+diffusions:
+
+==============  ==========  ==========
+pair            n to n      p to p
+==============  ==========  ==========
+S0 and S2       1.30 um     1.275 um
+S1 and S3       1.30 um     2.24 um
+==============  ==========  ==========
+
+The closest are the ends of one write strip (n) and the two columns around gS0 (p). A node at 1 collects
+charge on its n diffusion and one at 0 on its p diffusion, so a same-level pair is never sensitive on n
+and p at once; where the ring's columns put one node's n diffusion under the other's p diffusion, they
+are 1.07 um apart.
+
+The kit's sky130_fd_sc_hd__dlxtp_1 is 12 of its own sites (5.52 x 2.72 um, 15.01 um\ :sup:`2`) with 18 devices.
+jv_dice_1 has 24 devices and is 29 sites (31.75 um\ :sup:`2`, 2.1 times the area). The excess comes
+from the four extra ring devices, the write stacks in place of a transmission gate, the separate write
+block that keeps D and GATE off the storage tracks, and the space that the lower row leaves for the
+storage wiring.

@@ -30,6 +30,7 @@ LATCH_ORIGIN = 4.0                  # ns, first measured enable edge, after the 
 LATCH_SPAN = 4.0                    # ns, supply integral after each measured edge of a latch
 LATCH_PERIOD = 8.5                  # ns between a latch copy's two measured edges
 STEP = 0.05                         # ns, ramp of the edges that only set a copy up
+LATCH_STEP = 0.05                   # ns, longest time step of a latch's transients; the step control still resolves each edge
 CONSTRAINT_EDGE = 3.0               # ns, the enable edge that a constraint copy is timed against
 CONSTRAINT_END = 8.0                # ns
 POWER_PORTS = ("VPWR", "VPB")
@@ -232,8 +233,9 @@ def table_circuit(corner, cells, entries, orders, tables, leaks, vdd):
         saved += [f"v(o{copy.index}_{copy.arc.output.lower()})", f"i(vs{copy.index})"]
         if (copy.slew, copy.load) == CAPACITANCE_POINT:
             saved.append(f"i(vi{copy.index})")
+    latched = file == "latch.cir"
     for copy in leaks:
-        lines += instance(copy, entries[copy.cell], orders[copy.cell], dict(copy.state), vdd=vdd) + held(copy, entries[copy.cell], vdd)
+        lines += instance(copy, entries[copy.cell], orders[copy.cell], dict(copy.state), vdd=vdd)
     lines.append(".end")
     control = [f"source {file}", "alterparam cmin = $value_cmin"]
     control += [f"alterparam cmax_{name} = $value_{name}" for name in cells]
@@ -242,10 +244,14 @@ def table_circuit(corner, cells, entries, orders, tables, leaks, vdd):
     for name in cells:
         heaviest = next(copy for copy in tables if copy.cell == name and copy.load == LOAD_POINTS - 1)
         control += [f"let simulated_{name} = @c{heaviest.index}_{heaviest.arc.output.lower()}[capacitance]", f"print simulated_{name}"]
-    control.append("op")
-    control += [f"print i(vs{copy.index})" for copy in leaks]
-    stop = END if file == "main.cir" else max(copy.origin + copy.period + copy.span for copy in tables) + SETTLED
-    control += ["save " + " ".join(saved), f"tran 10p {stop:.6g}n"]
+    if not latched:
+        control.append("op")
+        control += [f"print i(vs{copy.index})" for copy in leaks]
+    if file == "main.cir":
+        control += ["save " + " ".join(saved), f"tran 10p {END:.6g}n"]
+    else:
+        stop = max(copy.origin + copy.period + copy.span for copy in tables) + SETTLED
+        control += ["save " + " ".join(saved), f"tran 10p {stop:.6g}n 0 {LATCH_STEP:.6g}n"]
     for copy in tables:
         control += measures(copy, copy.arc, vdd, charges=(copy.slew, copy.load) == CAPACITANCE_POINT)
     return lines, control
@@ -296,8 +302,15 @@ def decks(corner, cells, entries, folder):
     for kind, file in (("logic", "main.cir"), ("sequential", "latch.cir")):
         group = [name for name in cells if entries[name]["kind"] == kind]
         if group:
+            plain = [c for c in leaks if c.cell in group] if kind == "logic" else []
             circuits[file] = table_circuit(corner, group, entries, orders, [c for c in tables if c.cell in group],
-                                           [c for c in leaks if c.cell in group], vdd)
+                                           plain, vdd)
+    # A latch's leakage copies get a small circuit of their own: the solver of a large one may step its
+    # sources from zero, which drops the nodeset that holds each stored level.
+    latched = [c for c in leaks if entries[c.cell]["kind"] == "sequential"]
+    if latched:
+        group = sorted({copy.cell for copy in latched})
+        circuits["leakage.cir"] = leakage_circuit(corner, group, entries, orders, latched, vdd)
     for file, (lines, commands) in circuits.items():
         control += commands
 
@@ -394,6 +407,12 @@ def collect(found, corner, cells, entries, tables, leaks, limits=()):
                 farads = abs(need(found, f"{copy.tag}_c{window}")) / vdd
                 result["capacitance"].setdefault(copy.arc.related, {}).setdefault(pin, []).append(farads * 1e12)
     for copy in leaks:
+        entry = entries[copy.cell]
+        if entry["kind"] == "sequential":
+            output = entry["outputs"][0]
+            if (need(found, f"v(o{copy.index}_{output.lower()})") > vdd / 2) != bool(dict(copy.state)[output]):
+                state = " ".join(f"{pin}={level}" for pin, level in copy.state)
+                raise CharacterizeError(f"{copy.cell}: the leakage copy of {state} lost its stored level")
         current = need(found, f"i(vs{copy.index})")
         results[copy.cell]["leakage"][copy.state] = -current * vdd * 1e9
     for name, constraints in latch_constraints(found, limits).items():
@@ -446,9 +465,7 @@ def enable_sources(copy, slew, vdd):
 
 
 def held(copy, entry, vdd):
-    """nodeset lines that put a leakage copy of a latch in its stored level; nothing for other cells."""
-    if entry["kind"] != "sequential":
-        return []
+    """nodeset line that puts a latch's leakage copy in its stored level, on the labelled storage nets."""
     stored = dict(copy.state)[entry["outputs"][0]]
     try:
         nets = storage.nets(EXTRACTED / f"{copy.cell}.spice", copy.cell, list(entry.get("storage", {})))
@@ -456,6 +473,21 @@ def held(copy, entry, vdd):
     except storage.StorageError as error:
         raise CharacterizeError(str(error)) from None
     return [".nodeset " + " ".join(f"v(x{copy.index}.{nets[net]})={level * vdd:.6g}" for net, level in levels.items())]
+
+
+def leakage_circuit(corner, cells, entries, orders, leaks, vdd):
+    """(circuit lines, control lines) of one operating point over the leakage copies of latches."""
+    lines = header(corner, cells, f"javot latch leakage at {corner['name']}")
+    lines.append(".param cmin=2f")
+    for copy in leaks:
+        entry = entries[copy.cell]
+        lines += instance(copy, entry, orders[copy.cell], dict(copy.state), vdd=vdd) + held(copy, entry, vdd)
+    lines.append(".end")
+    control = ["source leakage.cir", "op"]
+    for copy in leaks:
+        output = entries[copy.cell]["outputs"][0].lower()
+        control += [f"print i(vs{copy.index})", f"print v(o{copy.index}_{output})"]
+    return lines, control
 
 
 def constraint_plan(cells, entries, first):
@@ -514,20 +546,25 @@ def constraint_copy(copy, entry, order, vdd):
 def bisection(copies, vdd, halvings=HALVINGS):
     """ngspice control lines: each copy at both ends of its bracket, then the bracket halved a fixed number of times.
 
-    Prints TAG_pass and TAG_fail (1 where the copy kept its timing) and TAG_limit, the passing end, in s."""
+    A setup or pulse copy keeps its timing when Q ends at the new level, a hold copy when Q never crosses half
+    its swing. Prints TAG_pass and TAG_fail (1 where the copy kept its timing) and TAG_limit, the passing end, in s."""
     check = f"{CONSTRAINT_END - 0.5:.6g}n"
     threshold = 0.5 * vdd
 
     def outcome(copy, name):
         side = ">" if expected(copy) else "<"
         output = f"v(o{copy.index}_q)"
-        return [f"meas tran {copy.tag}_v find {output} at={check}", f"if {copy.tag}_v {side} {threshold:.6g}",
-                f"let {name} = 1", "else", f"let {name} = 0", "end"]
+        if copy.kind == "hold":
+            # Q must stand throughout: a glitch past half its swing is a lost hold, even if it settles back.
+            measure = f"meas tran {copy.tag}_v {'min' if expected(copy) else 'max'} {output} from=0 to={check}"
+        else:
+            measure = f"meas tran {copy.tag}_v find {output} at={check}"
+        return [measure, f"if {copy.tag}_v {side} {threshold:.6g}", f"let {name} = 1", "else", f"let {name} = 0", "end"]
 
     lines = []
     for end, index in (("pass", 0), ("fail", 1)):
         lines += [f"alterparam t{copy.index} = {bounds(copy)[index]:.6g}" for copy in copies]
-        lines += ["reset", f"tran 10p {CONSTRAINT_END:.6g}n"]
+        lines += ["reset", f"tran 10p {CONSTRAINT_END:.6g}n 0 {LATCH_STEP:.6g}n"]
         for copy in copies:
             lines += outcome(copy, f"{copy.tag}_{end}") + [f'echo "{copy.tag}_{end} = $&{copy.tag}_{end}"']
     for copy in copies:
@@ -537,7 +574,7 @@ def bisection(copies, vdd, halvings=HALVINGS):
     for copy in copies:
         lines += [f"let {copy.tag}_mid = (${copy.tag}_hi + ${copy.tag}_lo) / 2", f'set {copy.tag}_at = "$&{copy.tag}_mid"',
                   f"alterparam t{copy.index} = ${copy.tag}_at"]
-    lines += ["reset", f"tran 10p {CONSTRAINT_END:.6g}n"]
+    lines += ["reset", f"tran 10p {CONSTRAINT_END:.6g}n 0 {LATCH_STEP:.6g}n"]
     for copy in copies:
         lines += outcome(copy, f"{copy.tag}_ok")
         lines += [f"if {copy.tag}_ok > 0.5", f'set {copy.tag}_hi = "${copy.tag}_at"', "else", f'set {copy.tag}_lo = "${copy.tag}_at"', "end"]

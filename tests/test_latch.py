@@ -44,6 +44,18 @@ class BisectionTest(unittest.TestCase):
             self.assertGreaterEqual(limit, threshold * 1e9)
             self.assertLessEqual(limit - threshold * 1e9, RESOLUTION * 1.001)
 
+    def test_hold_lost_to_a_glitch_that_settles_back(self):
+        copy = Copy(4, "toy", kind="hold", edge=1, slew=0, related=0)
+        threshold = 0.23e-9
+        deck = ["* hold against a glitch", f".param t4={characterize.bounds(copy)[0]:.6g}",
+                f"b4 o4_q 0 v={{t4 > {threshold:.6g} ? 0 : {VDD}}} * (time < 4n ? 1 : 0)", "r4 o4_q 0 1k", ".control",
+                *characterize.bisection([copy], VDD), "quit", ".endc", ".end"]
+        found = characterize.values(simulate(deck))
+        characterize.bracket(found, copy)
+        limit = found[f"{copy.tag}_limit"] * 1e9
+        self.assertGreaterEqual(limit, threshold * 1e9)
+        self.assertLessEqual(limit - threshold * 1e9, RESOLUTION * 1.001)
+
     def test_threshold_just_past_the_passing_end_fails(self):
         copy, found = self.run_bisection(characterize.BOUND * 1e-9 + 1e-12)
         with self.assertRaisesRegex(CharacterizeError, "fails at the passing end"):
@@ -138,6 +150,21 @@ class ConstraintTablesTest(unittest.TestCase):
             levels = dict(state)
             if levels["GATE"]:
                 self.assertEqual(levels["Q"], levels["D"])
+
+    def leakage(self, level):
+        entries = rules.library()
+        state = next(state for state in characterize.latch_states(entries["jv_dice_1"]) if dict(state)["Q"] == 1)
+        found = {"probe_cmin": 2e-15, "probe_cmax_jv_dice_1": 1.5e-13, "simulated_jv_dice_1": 1.5e-13,
+                 "i(vs5)": -1e-10, "v(o5_q)": level}
+        return characterize.collect(found, {"vdd": VDD}, ["jv_dice_1"], entries, [], [Copy(5, "jv_dice_1", state=state)])
+
+    def test_leakage_at_the_stored_level(self):
+        leakage = self.leakage(VDD)["jv_dice_1"]["leakage"]
+        self.assertAlmostEqual(next(iter(leakage.values())), 1e-10 * VDD * 1e9, places=9)
+
+    def test_leakage_that_lost_its_level_fails(self):
+        with self.assertRaisesRegex(CharacterizeError, "lost its stored level"):
+            self.leakage(0.0)
 
 
 # LIBERTY AND VERILOG
