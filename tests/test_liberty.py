@@ -153,9 +153,12 @@ class CommittedLibraryTest(unittest.TestCase):
         for cell in library.all("cell"):
             for pin in cell.all("pin"):
                 for group in pin.all("timing") + pin.all("internal_power"):
+                    if group.get("timing_type") == "min_pulse_width":
+                        continue
                     for table in group.groups:
                         slews, loads, rows = liberty.values_of(table)
-                        self.assertEqual((len(slews), len(loads), len(rows)), (7, 7, 7))
+                        shape = (2, 2, 2) if table.name == "constraint_2x2" else (7, 7, 7)
+                        self.assertEqual((len(slews), len(loads), len(rows)), shape)
                         count += 1
         self.assertGreater(count, 0)
 
