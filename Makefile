@@ -83,7 +83,7 @@ $(BLOCK)/shuttle.gds: $(BLOCK)/shuttle.def block/stream.py $(GDS) $(BLOCK_LEF)
 
 # Copies the built views over the committed ones; CI never runs this. The Verilog is written after
 # the Liberty is copied, because it reads the committed tt Liberty, which a new cell is not in yet.
-views: gds lef liberty benches
+views: gds lef extract liberty benches
 	cp $(BENCHES) benches/
 	cp $(LIBERTY) lib/
 	$(MAKE) verilog
