@@ -9,9 +9,10 @@ judges the routed GDS (check ``routed``).
 Design
 ------
 
-The first version holds the write decode of the 4x4 latch array and a bitwise majority voter. A gate
-line is high only when its row select, its column select and the write strobe are all high. The voter
-is plain RTL that ABC maps onto the library, and it brings jv_maj3_1 into the block.
+The block holds the 4x4 latch array with its write decode, and a bitwise majority voter. Each of the
+16 jv_dice_1 latches takes the data line on D and its own gate line on GATE, and its Q is a block
+output. A gate line is high only when its row select, its column select and the write strobe are all
+high. The voter is plain RTL that ABC maps onto the library, and it brings jv_maj3_1 into the block.
 
 ================  =========  ============================================
 port              direction  function
@@ -19,15 +20,16 @@ port              direction  function
 ``row[1:0]``      input      row address
 ``column[1:0]``   input      column address
 ``write``         input      write strobe
-``gate[15:0]``    output     gate line of the latch at 4 x row + column
+``data``          input      data line of every latch
+``q[15:0]``       output     Q of the latch at 4 x row + column
 ``vote_first``    input      first test word, 4 bits
 ``vote_second``   input      second test word, 4 bits
 ``vote_third``    input      third test word, 4 bits
 ``voted[3:0]``    output     bitwise majority of the three words
 ================  =========  ============================================
 
-The array, its read multiplexer, the rings, the chains, the test latches and the tie cells are not
-in the block yet (``plan:block:shuttle``).
+The array's read multiplexer, the rings, the chains, the test latches and the tie cells are not in
+the block yet (``plan:block:shuttle``).
 
 Flow
 ----

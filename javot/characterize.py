@@ -31,6 +31,7 @@ LATCH_SPAN = 4.0                    # ns, supply integral after each measured ed
 LATCH_PERIOD = 8.5                  # ns between a latch copy's two measured edges
 STEP = 0.05                         # ns, ramp of the edges that only set a copy up
 LATCH_STEP = 0.05                   # ns, longest time step of a latch's transients; the step control still resolves each edge
+LOGIC_STEP = 0.1                    # ns, longest time step of the logic tables, for the quiet part of each window
 CONSTRAINT_EDGE = 3.0               # ns, the enable edge that a constraint copy is timed against
 CONSTRAINT_END = 8.0                # ns
 POWER_PORTS = ("VPWR", "VPB")
@@ -214,9 +215,9 @@ def load_expression(cell, point):
     return f"{{cmin*pow(cmax_{cell}/cmin,{point}/{LOAD_POINTS - 1})}}"
 
 
-def table_circuit(corner, cells, entries, orders, tables, leaks, vdd):
+def table_circuit(corner, cells, entries, orders, tables, leaks, vdd, file):
     """(circuit lines, control lines) of one transient over the table copies and one operating point over the leakage copies."""
-    file = "latch.cir" if entries[cells[0]]["kind"] == "sequential" else "main.cir"
+    latched = entries[cells[0]]["kind"] == "sequential"
     lines = header(corner, cells, f"javot tables at {corner['name']}")
     lines.append(".param cmin=2f " + " ".join(f"cmax_{name}=100f" for name in cells))
     saved = []
@@ -233,7 +234,6 @@ def table_circuit(corner, cells, entries, orders, tables, leaks, vdd):
         saved += [f"v(o{copy.index}_{copy.arc.output.lower()})", f"i(vs{copy.index})"]
         if (copy.slew, copy.load) == CAPACITANCE_POINT:
             saved.append(f"i(vi{copy.index})")
-    latched = file == "latch.cir"
     for copy in leaks:
         lines += instance(copy, entries[copy.cell], orders[copy.cell], dict(copy.state), vdd=vdd)
     lines.append(".end")
@@ -247,8 +247,8 @@ def table_circuit(corner, cells, entries, orders, tables, leaks, vdd):
     if not latched:
         control.append("op")
         control += [f"print i(vs{copy.index})" for copy in leaks]
-    if file == "main.cir":
-        control += ["save " + " ".join(saved), f"tran 10p {END:.6g}n"]
+    if not latched:
+        control += ["save " + " ".join(saved), f"tran 10p {END:.6g}n 0 {LOGIC_STEP:.6g}n"]
     else:
         stop = max(copy.origin + copy.period + copy.span for copy in tables) + SETTLED
         control += ["save " + " ".join(saved), f"tran 10p {stop:.6g}n 0 {LATCH_STEP:.6g}n"]
@@ -297,14 +297,15 @@ def decks(corner, cells, entries, folder):
 
     # TABLE CIRCUITS
     # Latches get a circuit of their own with shorter windows, so that their many devices do not step through
-    # the edges of the logic cells.
+    # the edges of the logic cells. Every source of a circuit loads more slowly than the one before it in
+    # the same ngspice session, so the circuits are few.
     circuits = {}
     for kind, file in (("logic", "main.cir"), ("sequential", "latch.cir")):
         group = [name for name in cells if entries[name]["kind"] == kind]
         if group:
             plain = [c for c in leaks if c.cell in group] if kind == "logic" else []
             circuits[file] = table_circuit(corner, group, entries, orders, [c for c in tables if c.cell in group],
-                                           plain, vdd)
+                                           plain, vdd, file)
     # A latch's leakage copies get a small circuit of their own: the solver of a large one may step its
     # sources from zero, which drops the nodeset that holds each stored level.
     latched = [c for c in leaks if entries[c.cell]["kind"] == "sequential"]

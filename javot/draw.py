@@ -186,20 +186,6 @@ class Cell:
         self.box("li1", *pad)
         return pad
 
-    def via(self, x, y):
-        """An mcon centred at (x, y) with its met1 landing, long along x; returns the landing."""
-        mcon = RULES["mcon"]
-        half = mcon["size"] / 2
-        self.box("mcon", x - half, y - half, x + half, y + half)
-        landing = (x - half - mcon["met1_enclosure_end"], y - half - mcon["met1_enclosure"],
-                   x + half + mcon["met1_enclosure_end"], y + half + mcon["met1_enclosure"])
-        self.box("met1", *landing)
-        return landing
-
-    def met1(self, x1, y1, x2, y2):
-        self.box("met1", x1, y1, x2, y2)
-        return (x1, y1, x2, y2)
-
     # WIRES
     def poly(self, x1, y1, x2, y2):
         self.box("poly", x1, y1, x2, y2)

@@ -276,7 +276,7 @@ class DecksTest(unittest.TestCase):
         for index, kind, _, rest in self.measures:
             if kind == "c":
                 self.assertTrue(rest.startswith(f"integ i(vi{index}) "), rest)
-        saved = re.search(r"^save (.+)$", self.session, re.M)[1]
+        saved = " ".join(re.findall(r"^save (.+)$", self.session, re.M))
         self.assertEqual({int(index) for index in re.findall(r"i\(vi(\d+)\)", saved)}, expected)
 
     def test_control_lines_in_own_window(self):

@@ -84,7 +84,7 @@ rails(out_n, out_p)
 output = cell.column(out_n.nodes[0], to=out_p.nodes[0].licons[-1][1] + END)
 s1_left = out_n.nodes[1].centre
 cell.poly_contact(s1_left, LOW, join=out_n.gates[0])
-cell.via(s1_left, LOW)
+cell.mcon(s1_left, LOW)
 
 # RING COLUMNS gS1 AND gS2
 pair_n, pair_p = strips(out_n.nodes[-1].x2 + GAP, ["S0", "VGND", "S1"], ["S2", "VPWR", "S3"], ["S1", "S2"])
@@ -97,11 +97,11 @@ across(s1_pad[0], s1n[2], LOW)
 s2p = rise(pair_p.nodes[0], HIGH)
 across(s2p[0], s2_pad[2], HIGH)
 cell.column(pair_n.nodes[0])
-cell.via(pair_n.nodes[0].centre, T0)
+cell.mcon(pair_n.nodes[0].centre, T0)
 cell.column(pair_p.nodes[2])
-cell.via(pair_p.nodes[2].centre, T3)
-cell.via(pair_n.nodes[2].centre, LOW)
-cell.via(pair_p.nodes[0].centre, HIGH)
+cell.mcon(pair_p.nodes[2].centre, T3)
+cell.mcon(pair_n.nodes[2].centre, LOW)
+cell.mcon(pair_p.nodes[0].centre, HIGH)
 
 # RING COLUMN gS3
 drop = pair_n.nodes[2].contact[1] + SPACE + HALF      # S0 steps down to T0 beside the pair
@@ -110,14 +110,14 @@ rails(gs3_n, gs3_p)
 s0p = rise(gs3_p.nodes[0], LOW)
 across(drop - HALF, s0p[2], LOW)
 upright(drop, T0, LOW)
-cell.via(drop, T0)
+cell.mcon(drop, T0)
 s2n = rise(gs3_n.nodes[1], HIGH)
-cell.via(gs3_n.nodes[1].centre, HIGH)
+cell.mcon(gs3_n.nodes[1].centre, HIGH)
 s3_run = s2n[2] + SPACE + HALF + END
 cell.poly(gs3_n.gates[0][0], UPPER[0], s3_run, UPPER[1])
 cell.poly_contact(s3_run, HIGH, poly_wide=True)
 upright(s3_run, HIGH, T3)
-cell.via(s3_run, T3)
+cell.mcon(s3_run, T3)
 
 # RING COLUMN gS0
 s0_run = s3_run + 2 * (HALF + licon["poly_enclosure_end"]) + RULES["poly"]["space"]
@@ -126,9 +126,9 @@ rails(gs0_n, gs0_p)
 cell.poly(s0_run, UPPER[0], gs0_n.gates[0][1], UPPER[1])
 cell.poly_contact(s0_run, HIGH, poly_wide=True)
 upright(s0_run, T0, HIGH)
-cell.via(s0_run, T0)
+cell.mcon(s0_run, T0)
 rise(gs0_p.nodes[0], LOW)
-cell.via(gs0_p.nodes[0].centre, LOW)
+cell.mcon(gs0_p.nodes[0].centre, LOW)
 s3n = rise(gs0_n.nodes[1], HIGH)
 
 # WRITE STACKS OF S3 AND S1
@@ -137,15 +137,15 @@ high, _ = strips(max(gs0_n.nodes[-1].x2 + GAP, gs0_p.nodes[-1].contact[1] + SPAC
 rails(high)
 s3w = rise(high.nodes[0], T3)
 across(s3n[0], s3w[2], HIGH)
-cell.via(high.nodes[0].centre, T3)
+cell.mcon(high.nodes[0].centre, T3)
 rise(high.nodes[-1], LOW)
-cell.via(high.nodes[-1].centre, LOW)
+cell.mcon(high.nodes[-1].centre, LOW)
 d_first, g_first, g_second, d_second = high.gates
 cell.poly(g_first[0], high.y2 + RULES["poly"]["end_cap"], g_second[1], BRIDGE_TOP)
 g_high = high.nodes[2].centre
 cell.poly_contact(g_high, LOW, poly_wide=True)
 upright(g_high, LOW, T3)
-cell.via(g_high, T3)
+cell.mcon(g_high, T3)
 for gate in (d_first, d_second):
     gate_poly(gate, high.y2, BUS[1])
 
@@ -156,7 +156,7 @@ db = cell.column(data_n.nodes[0], to=data_p.nodes[0].licons[-1][1] + END)
 cell.poly(d_first[0], BUS[0], data_n.gates[0][1], BUS[1])
 d_pad = data_n.nodes[1].centre
 cell.poly_contact(d_pad, LOW, join=data_n.gates[0], poly_wide=True)
-cell.via(d_pad, LOW)
+cell.mcon(d_pad, LOW)
 
 # WRITE STACKS OF S2 AND S0
 # The DB contact sits above and beside the D contact, clear of it by poly.2 across the corner.
@@ -169,15 +169,15 @@ low, _ = strips(db_pad + HALF + END + SPACE - licon["diffusion_enclosure"], ["S2
                 ["DB", "G", "G", "DB"], gap=RULES["poly"]["space"])
 rails(low)
 rise(low.nodes[0], HIGH)
-cell.via(low.nodes[0].centre, HIGH)
+cell.mcon(low.nodes[0].centre, HIGH)
 cell.column(low.nodes[-1])
-cell.via(low.nodes[-1].centre, T0)
+cell.mcon(low.nodes[-1].centre, T0)
 db_first, g_first, g_second, db_second = low.gates
 cell.poly(g_first[0], low.y2 + RULES["poly"]["end_cap"], g_second[1], BRIDGE_TOP)
 g_low = low.nodes[2].centre
 cell.poly_contact(g_low, LOW, poly_wide=True)
 upright(g_low, LOW, T3)
-cell.via(g_low, T3)
+cell.mcon(g_low, T3)
 for gate in (db_first, db_second):
     gate_poly(gate, low.y2, BUS[1])
 cell.poly(db_pad, BUS[0], db_second[1], BUS[1])
@@ -188,14 +188,14 @@ cell.poly(db_pad, BUS[0], db_second[1], BUS[1])
 reach = HALF + mcon["met1_enclosure_end"] + RULES["met1"]["space"]
 d_column = on_track(max(low.nodes[-1].centre + HALF, d_pad) + 2 * reach + HALF)
 d_via = d_column - 2 * reach - HALF
-cell.via(d_via, LOW)
+cell.mcon(d_via, LOW)
 d_pin = wire(d_via - HALF, LOW - HALF, d_column + HALF, LOW + HALF)
 
 # GATE BUFFER
 g_n, g_p = strips(d_pin[2] + SPACE - licon["diffusion_enclosure"], ["G", "VGND"], ["G", "VPWR"], ["GB"])
 rails(g_n, g_p)
 cell.column(g_n.nodes[0], to=g_p.nodes[0].licons[-1][1] + END)
-cell.via(g_n.nodes[0].centre, T3)
+cell.mcon(g_n.nodes[0].centre, T3)
 gb_pad = cell.poly_contact(g_n.nodes[1].centre, HIGH, join=g_n.gates[0])
 # The GATE contact sits on a track column, where the router reaches it.
 gate_column = on_track(g_n.nodes[-1].x2 + GAP + licon["diffusion_enclosure"] + HALF)

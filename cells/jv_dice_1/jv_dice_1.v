@@ -13,8 +13,8 @@ module jv_dice_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
   assign Q = IQ;
 
   specify
-    (D => Q) = (0.3689, 0.5709);
-    (posedge GATE => (Q +: D)) = (0.3993, 0.5555);
+    (D => Q) = (0.3690, 0.5709);
+    (posedge GATE => (Q +: D)) = (0.3995, 0.5557);
   endspecify
 endmodule
 `endcelldefine
