@@ -61,17 +61,17 @@ build/block/shuttle.def`` and ``signoff run signoff/javot.toml --only routed``:
 =====================================  =====================================================
 item                                   value
 =====================================  =====================================================
-core                                   5 rows of 101 sites, 46.46 x 11.90 um
-instances                              32 jv_inv_1, 28 jv_nand2_1, 10 jv_tap_1,
-                                       149 jv_fill_2, 17 jv_fill_1
-synthesis                              0.4 s (make wall time)
+core                                   11 rows of 197 sites, 90.62 x 26.18 um
+instances                              16 jv_dice_1, 4 jv_maj3_1, 32 jv_inv_1,
+                                       28 jv_nand2_1, 39 jv_tap_1, 704 jv_fill_2, 40 jv_fill_1
+synthesis                              0.3 s (synth.log)
 floorplan, power grid, placement       under 0.1 s together (flow.log)
-routing                                5.4 s (flow.log)
-GDS                                    0.7 s (make wall time)
-taps, first and last rows              at 13.8, 27.6 and 41.4 um from the row start
-taps, inner rows                       at 27.6 um, and at 13.8 and 41.4 um, alternating
-largest diffusion-to-tap distance      12.152 um (nwell 1), 12.112 um (substrate, rows 1 and 2)
-routed check                           KLayout and Magic DRC clean, LVS 176 devices match
+routing                                14.1 s (flow.log)
+whole ``make block``                   15.8 s
+taps, first and last rows              every 13.8 um from 13.8 um
+taps, inner rows                       every 27.6 um, from 27.6 um and 13.8 um in turn
+largest diffusion-to-tap distance      7.537 um (substrate), 7.468 um (nwell)
+routed check                           KLayout and Magic DRC clean, LVS matches
 =====================================  =====================================================
 
 The tap rows show the pattern of ``tapcell -distance 14`` that the template note describes. The
