@@ -101,8 +101,9 @@ First review
      - serious
      - An arc per side state with a ``when`` condition, and case analysis in the lookup.
      - ``javot.characterize`` writes an arc per side state with ``when`` and a default arc with the
-       slowest entries, and a unit test reads them back. jv_maj3_1 itself is not drawn
-       (``plan:cell:jv_maj3_1``), and the chain bench is ``plan:bench:chain``.
+       slowest entries, and ``tests/test_liberty.py`` reads them back from a written library. The
+       committed jv_maj3_1 Liberty has both side states of each of A, B and C at tt and ss, and
+       ``signoff run`` check arcs re-simulates them. The chain bench that the bound belongs to is ``plan:bench:chain``.
    * - 12
      - Writers that put views straight into the committed paths make ``rebuilt`` compare a file
        with itself.
