@@ -37,7 +37,17 @@ arcs                 every input and side state that the function allows; with m
                      default arc holding the slowest entries
 leakage              every input state, and the mean as ``cell_leakage_power``
 simulator options    KLU, gear, reltol 1e-3, trtol 0.15, chgtol 1e-16
+longest step         0.1 ns in the logic table transient, 50 ps in the latch circuits
 ===================  =================================================================
+
+Raising the logic transient's longest step from 10 ps to 0.1 ns (the views of commit 3e7fae0
+against those before it, both corners written on this machine) moved delays by at most 0.03 ps and
+transitions by at most 0.35 ps, but internal energies by up to 1.4e-4 pJ (1.7%, jv_inv_1 rising at
+1.5 ns slew into the heaviest load) and by up to 8e-6 pJ where the energy is near zero (jv_nand2_1
+falling, where the entry moved by a third). An internal energy below about 1e-5 pJ is a difference
+of large supply and load terms and carries no more than its sign. Two builds on this machine give
+the same file to the last digit, which is what the ``rebuilt`` check of ``signoff run`` holds to
+1%.
 
 Latches
 -------
