@@ -132,11 +132,15 @@ def instance(copy, entry, order, levels, switching=None, loads=None, vdd=1.8):
     return lines
 
 
+def pwl(name, node, points):
+    return f"{name} {node} 0 pwl(" + " ".join(f"{time} {volts}" for time, volts in points) + ")"
+
+
 def source(copy, slew, vdd):
     """The switching input: rises at the copy's origin, falls one period later."""
     rise, first, second = ramp(slew), copy.origin, copy.origin + copy.period
     points = [(0, 0), (first, 0), (first + rise, vdd), (second, vdd), (second + rise, 0)]
-    return f"vi{copy.index} i{copy.index} 0 pwl(" + " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points) + ")"
+    return pwl(f"vi{copy.index}", f"i{copy.index}", [(f"{time:.6g}n", f"{volts:.6g}") for time, volts in points])
 
 
 def edges(arc):
@@ -247,7 +251,6 @@ def table_circuit(corner, cells, entries, orders, tables, leaks, vdd, file):
     if not latched:
         control.append("op")
         control += [f"print i(vs{copy.index})" for copy in leaks]
-    if not latched:
         control += ["save " + " ".join(saved), f"tran 10p {END:.6g}n 0 {LOGIC_STEP:.6g}n"]
     else:
         stop = max(copy.origin + copy.period + copy.span for copy in tables) + SETTLED
@@ -258,7 +261,7 @@ def table_circuit(corner, cells, entries, orders, tables, leaks, vdd, file):
 
 
 def decks(corner, cells, entries, folder):
-    """Write probe.cir, main.cir and session.sp into folder; return the plan."""
+    """Write the circuits and session.sp into folder; return the probe, table, leakage and constraint copies."""
     vdd = corner["vdd"]
     probes, tables, leaks = plan(cells, entries)
     orders = {name: ports(EXTRACTED / f"{name}.spice", name) for name in cells}
@@ -335,7 +338,7 @@ def decks(corner, cells, entries, folder):
     session = [f"* javot characterisation at {corner['name']}", ".control", "set num_threads=1", "set ngbehavior=hsa",
                *control, "quit", ".endc", ".end"]
     (folder / "session.sp").write_text("\n".join(session) + "\n")
-    return probes, tables, leaks
+    return probes, tables, leaks, limits
 
 
 # RESULTS
@@ -446,10 +449,6 @@ def latch_states(entry):
                 continue
             found.append(state + tuple((output, stored) for output in entry["outputs"]))
     return found
-
-
-def pwl(name, node, points):
-    return f"{name} {node} 0 pwl(" + " ".join(f"{time} {volts}" for time, volts in points) + ")"
 
 
 def enable_sources(copy, slew, vdd):
@@ -622,8 +621,7 @@ def latch_constraints(found, copies):
 # SESSION
 def run(corner, cells, entries, folder):
     folder = Path(folder)
-    probes, tables, leaks = decks(corner, cells, entries, folder)
-    limits = constraint_plan(cells, entries, len(probes) + len(tables) + len(leaks) + 1)
+    _, tables, leaks, limits = decks(corner, cells, entries, folder)
     log = folder / "session.log"
     try:
         done = subprocess.run(["ngspice", "-b", "session.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)

@@ -118,82 +118,15 @@ def pg_pins(names):
 
 
 # CELLS
-def logic_cell(name, result, rules):
-    entry, slews, loads = result["entry"], result["slews"], result["loads"]
-    leakage = result["leakage"]
+def cell_head(name, entry, leakage, rules):
+    """A cell's opening lines: area, leakage of each input state and the supply pins."""
     if not leakage:
         raise LibertyError(f"{name}: no leakage states")
     lines = [f'    cell ("{name}") {{', f"        area : {number(area(entry, rules))};",
              f"        cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};"]
     for state, watts in sorted(leakage.items()):
         lines += ["        leakage_power () {", f'            when : "{logic.condition(state)}";', f"            value : {number(watts)};", "        }"]
-    lines += pg_pins(BODY_PINS)
-    for pin in entry["inputs"]:
-        found = result["capacitance"].get(pin)
-        if not found:
-            raise LibertyError(f"{name}: no capacitance measured for {pin}")
-        rise, fall = max(found["rise_capacitance"]), max(found["fall_capacitance"])
-        lines += [f'        pin ("{pin}") {{', '            direction : "input";', f"            capacitance : {number((rise + fall) / 2)};",
-                  f"            rise_capacitance : {number(rise)};", f"            fall_capacitance : {number(fall)};",
-                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";', "        }"]
-    for output in entry["outputs"]:
-        lines += [f'        pin ("{output}") {{', '            direction : "output";', f'            function : "{entry["function"][output]}";',
-                  f"            max_capacitance : {number(loads[-1])};", '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
-        groups = {}
-        for arc, tables in result["arcs"].items():
-            if arc.output == output:
-                groups.setdefault(arc.related, []).append((arc, tables))
-        for related, found in groups.items():
-            for arc, tables in found:
-                for kind in TABLES:
-                    check_table(f"{name}/{related}->{output}/{kind}", slews, loads, tables[kind])
-            conditional = [(arc.when, tables) for arc, tables in found] if len(found) > 1 else []
-            default = slowest([tables for _, tables in found])
-            for condition, tables in conditional + [(None, default)]:
-                lines += ["            timing () {", f'                related_pin : "{related}";', f'                timing_sense : "{found[0][0].sense}";',
-                          '                timing_type : "combinational";']
-                if condition:
-                    lines.append(f'                when : "{condition}";')
-                    lines.append(f'                sdf_cond : "{condition}";')
-                for kind in DELAY_TABLES:
-                    lines += table(kind, "delay_7x7", slews, loads, tables[kind], 16)
-                lines.append("            }")
-            for condition, tables in conditional or [(None, default)]:
-                lines += ["            internal_power () {", f'                related_pin : "{related}";']
-                if condition:
-                    lines.append(f'                when : "{condition}";')
-                for kind in ("rise_power", "fall_power"):
-                    lines += table(kind, "energy_7x7", slews, loads, tables[kind], 16)
-                lines.append("            }")
-        lines.append("        }")
-    return lines + ["    }"]
-
-
-def timing_groups(related, found, slews, loads, name, output, sense, kind):
-    """The timing and internal_power groups of one arc."""
-    for table_kind in TABLES:
-        check_table(f"{name}/{related}->{output}/{table_kind}", slews, loads, found[table_kind])
-    lines = ["            timing () {", f'                related_pin : "{related}";', f'                timing_sense : "{sense}";',
-             f'                timing_type : "{kind}";']
-    for table_kind in DELAY_TABLES:
-        lines += table(table_kind, "delay_7x7", slews, loads, found[table_kind], 16)
-    lines += ["            }", "            internal_power () {", f'                related_pin : "{related}";']
-    for table_kind in ("rise_power", "fall_power"):
-        lines += table(table_kind, "energy_7x7", slews, loads, found[table_kind], 16)
-    return lines + ["            }"]
-
-
-def constraint_table(kind, values, slews, indent):
-    """A 3 x 3 table over enable and data slew, or a row over enable slew."""
-    pad = " " * indent
-    if len(slews) != CONSTRAINT_POINTS:
-        raise LibertyError(f"{kind}: {len(slews)} slews where the templates have {CONSTRAINT_POINTS}")
-    if isinstance(values[0], list):
-        check_table(kind, slews, slews, values)
-        return table(kind, f"constraint_{CONSTRAINT_POINTS}x{CONSTRAINT_POINTS}", slews, slews, values, indent)
-    if len(values) != len(slews) or any(value is None for value in values):
-        raise LibertyError(f"{kind}: {len(values)} entries for {len(slews)} slews")
-    return [f'{pad}{kind} ("pulse_{CONSTRAINT_POINTS}") {{', f'{pad}    index_1 ("{row(slews)}");', f'{pad}    values ("{row(values)}");', f"{pad}}}"]
+    return lines + pg_pins(BODY_PINS)
 
 
 def input_pin(name, pin, result, extra=()):
@@ -206,22 +139,83 @@ def input_pin(name, pin, result, extra=()):
             '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";', *extra, "        }"]
 
 
+def output_pin(output, function, loads):
+    """An output pin's opening lines; its timing groups follow."""
+    return [f'        pin ("{output}") {{', '            direction : "output";', f'            function : "{function}";',
+            f"            max_capacitance : {number(loads[-1])};", '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+
+
+def timing_group(related, sense, kind, tables, slews, loads, condition=None):
+    lines = ["            timing () {", f'                related_pin : "{related}";', f'                timing_sense : "{sense}";',
+             f'                timing_type : "{kind}";']
+    if condition:
+        lines += [f'                when : "{condition}";', f'                sdf_cond : "{condition}";']
+    for table_kind in DELAY_TABLES:
+        lines += table(table_kind, "delay_7x7", slews, loads, tables[table_kind], 16)
+    return lines + ["            }"]
+
+
+def power_group(related, tables, slews, loads, condition=None):
+    lines = ["            internal_power () {", f'                related_pin : "{related}";']
+    if condition:
+        lines.append(f'                when : "{condition}";')
+    for table_kind in ("rise_power", "fall_power"):
+        lines += table(table_kind, "energy_7x7", slews, loads, tables[table_kind], 16)
+    return lines + ["            }"]
+
+
+def check_arc(name, related, output, tables, slews, loads):
+    for kind in TABLES:
+        check_table(f"{name}/{related}->{output}/{kind}", slews, loads, tables[kind])
+
+
+def logic_cell(name, result, rules):
+    entry, slews, loads = result["entry"], result["slews"], result["loads"]
+    lines = cell_head(name, entry, result["leakage"], rules)
+    for pin in entry["inputs"]:
+        lines += input_pin(name, pin, result)
+    for output in entry["outputs"]:
+        lines += output_pin(output, entry["function"][output], loads)
+        groups = {}
+        for arc, tables in result["arcs"].items():
+            if arc.output == output:
+                groups.setdefault(arc.related, []).append((arc, tables))
+        for related, found in groups.items():
+            for arc, tables in found:
+                check_arc(name, related, output, tables, slews, loads)
+            conditional = [(arc.when, tables) for arc, tables in found] if len(found) > 1 else []
+            default = slowest([tables for _, tables in found])
+            for condition, tables in conditional + [(None, default)]:
+                lines += timing_group(related, found[0][0].sense, "combinational", tables, slews, loads, condition)
+            for condition, tables in conditional or [(None, default)]:
+                lines += power_group(related, tables, slews, loads, condition)
+        lines.append("        }")
+    return lines + ["    }"]
+
+
+def constraint_table(kind, values, slews, indent):
+    """A square table over enable and data slew, or a row over enable slew."""
+    pad = " " * indent
+    if len(slews) != CONSTRAINT_POINTS:
+        raise LibertyError(f"{kind}: {len(slews)} slews where the templates have {CONSTRAINT_POINTS}")
+    if isinstance(values[0], list):
+        check_table(kind, slews, slews, values)
+        return table(kind, f"constraint_{CONSTRAINT_POINTS}x{CONSTRAINT_POINTS}", slews, slews, values, indent)
+    if len(values) != len(slews) or any(value is None for value in values):
+        raise LibertyError(f"{kind}: {len(values)} entries for {len(slews)} slews")
+    return [f'{pad}{kind} ("pulse_{CONSTRAINT_POINTS}") {{', f'{pad}    index_1 ("{row(slews)}");', f'{pad}    values ("{row(values)}");', f"{pad}}}"]
+
+
 def latch_cell(name, result, rules):
     """A latch: the latch group, its data and enable arcs, setup and hold against the closing enable edge and the
     enable's least pulse width."""
     entry, slews, loads = result["entry"], result["slews"], result["loads"]
     enable, data = entry["latch"]["enable"], entry["latch"]["data_in"]
-    leakage, constraints = result["leakage"], result.get("constraints")
-    if not leakage:
-        raise LibertyError(f"{name}: no leakage states")
+    constraints = result.get("constraints")
+    lines = cell_head(name, entry, result["leakage"], rules)
     if not constraints:
         raise LibertyError(f"{name}: no setup, hold or pulse width measured")
     limits = result["constraint_slews"]
-    lines = [f'    cell ("{name}") {{', f"        area : {number(area(entry, rules))};",
-             f"        cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};"]
-    for state, watts in sorted(leakage.items()):
-        lines += ["        leakage_power () {", f'            when : "{logic.condition(state)}";', f"            value : {number(watts)};", "        }"]
-    lines += pg_pins(BODY_PINS)
     lines += ['        latch ("IQ", "IQN") {', f'            enable : "{enable}";', f'            data_in : "{data}";', "        }"]
     checks = []
     for kind in ("setup", "hold"):
@@ -234,14 +228,15 @@ def latch_cell(name, result, rules):
              *constraint_table("rise_constraint", constraints["pulse"], limits, 16), "            }"]
     lines += input_pin(name, enable, result, ['            clock : "true";', *pulse])
     for output in entry["outputs"]:
-        lines += [f'        pin ("{output}") {{', '            direction : "output";', '            function : "IQ";',
-                  f"            max_capacitance : {number(loads[-1])};", '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
-        for arc, found in result["arcs"].items():
+        lines += output_pin(output, "IQ", loads)
+        for arc, tables in result["arcs"].items():
             if arc.output != output:
                 continue
+            check_arc(name, arc.related, output, tables, slews, loads)
             latched = arc.related == enable
-            lines += timing_groups(arc.related, found, slews, loads, name, output, "non_unate" if latched else arc.sense,
-                                   "rising_edge" if latched else "combinational")
+            lines += timing_group(arc.related, "non_unate" if latched else arc.sense, "rising_edge" if latched else "combinational",
+                                  tables, slews, loads)
+            lines += power_group(arc.related, tables, slews, loads)
         lines.append("        }")
     return lines + ["    }"]
 

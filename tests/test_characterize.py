@@ -262,7 +262,7 @@ class DecksTest(unittest.TestCase):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         with mock.patch.dict(os.environ, {"PDK_ROOT": str(KIT)}), mock.patch.object(characterize, "EXTRACTED", EXTRACTED):
-            self.probes, self.tables, leaks = characterize.decks(
+            self.probes, self.tables, _, _ = characterize.decks(
                 self.CORNER, ["jv_inv_1", "jv_nand2_1"], rules.library(), Path(folder.name))
         self.session = (Path(folder.name) / "session.sp").read_text()
         self.reference = int(re.search(r"^let cmin = abs\(k(\d+)_c1\)", self.session, re.M)[1])

@@ -78,6 +78,20 @@ def strips(x, n_nets, p_nets, gates, p_width=FINGER, gap=None):
     return n, p
 
 
+def write_gates(stack):
+    """A write stack's two G gates joined to one contact above its VGND node and up to T3, and its two data gates
+    run up to the bus. Returns the data gates and the contact's x."""
+    first, g_first, g_second, second = stack.gates
+    cell.poly(g_first[0], stack.y2 + RULES["poly"]["end_cap"], g_second[1], BRIDGE_TOP)
+    middle = stack.nodes[2].centre
+    cell.poly_contact(middle, LOW, poly_wide=True)
+    upright(middle, LOW, T3)
+    cell.mcon(middle, T3)
+    for gate in (first, second):
+        gate_poly(gate, stack.y2, BUS[1])
+    return first, second, middle
+
+
 # OUTPUT INVERTER
 out_n, out_p = strips(SIDE, ["Q", "VGND"], ["Q", "VPWR"], ["S1"], p_width=2 * FINGER)
 rails(out_n, out_p)
@@ -140,14 +154,7 @@ across(s3n[0], s3w[2], HIGH)
 cell.mcon(high.nodes[0].centre, T3)
 rise(high.nodes[-1], LOW)
 cell.mcon(high.nodes[-1].centre, LOW)
-d_first, g_first, g_second, d_second = high.gates
-cell.poly(g_first[0], high.y2 + RULES["poly"]["end_cap"], g_second[1], BRIDGE_TOP)
-g_high = high.nodes[2].centre
-cell.poly_contact(g_high, LOW, poly_wide=True)
-upright(g_high, LOW, T3)
-cell.mcon(g_high, T3)
-for gate in (d_first, d_second):
-    gate_poly(gate, high.y2, BUS[1])
+d_first, d_second, g_high = write_gates(high)
 
 # DATA INVERTER
 data_n, data_p = strips(high.nodes[-1].x2 + GAP, ["DB", "VGND"], ["DB", "VPWR"], ["D"])
@@ -172,14 +179,7 @@ rise(low.nodes[0], HIGH)
 cell.mcon(low.nodes[0].centre, HIGH)
 cell.column(low.nodes[-1])
 cell.mcon(low.nodes[-1].centre, T0)
-db_first, g_first, g_second, db_second = low.gates
-cell.poly(g_first[0], low.y2 + RULES["poly"]["end_cap"], g_second[1], BRIDGE_TOP)
-g_low = low.nodes[2].centre
-cell.poly_contact(g_low, LOW, poly_wide=True)
-upright(g_low, LOW, T3)
-cell.mcon(g_low, T3)
-for gate in (db_first, db_second):
-    gate_poly(gate, low.y2, BUS[1])
+db_first, db_second, _ = write_gates(low)
 cell.poly(db_pad, BUS[0], db_second[1], BUS[1])
 
 # D PIN
