@@ -172,6 +172,8 @@ def measures(copy, arc, vdd, charges=False):
 # DECK
 def smallest(name, candidates):
     """ngspice control lines that set vector name to the least of the candidate expressions."""
+    if not candidates:
+        raise CharacterizeError(f"{name}: no candidate to take the least of")
     lines = [f"let {name} = {candidates[0]}"]
     for candidate in candidates[1:]:
         lines += [f"let candidate = {candidate}", f"if candidate < {name}", f"let {name} = candidate", "end"]

@@ -344,6 +344,10 @@ class SmallestTest(unittest.TestCase):
                 found = characterize.values(simulate(folder, deck))
             self.assertEqual(found["least"], 1.25e-13, candidates)
 
+    def test_no_candidate_fails(self):
+        with self.assertRaisesRegex(characterize.CharacterizeError, "cmax_jv_inv_1: no candidate"):
+            characterize.smallest("cmax_jv_inv_1", [])
+
 
 # LOAD AXIS
 class LoadAxisTest(unittest.TestCase):
