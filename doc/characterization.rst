@@ -9,16 +9,18 @@ with one thread, and the two CI corners run side by side.
 Method
 ------
 
-A session loads two circuits in turn.
+A session loads a short series of circuits in turn and frees each one before the next.
 
 - The probe circuit drives each arc at the slowest input slew into 0.1 pF and 0.2 pF, and one
   jv_inv_1 input through a ramp. From the two output transitions the load that reaches the 1.5 ns
   maximum transition is found by linear interpolation, the least over the cell's arcs and edges.
   The input charge of jv_inv_1 over its swing gives the lightest load.
-- The table circuit holds one independent copy of the cell for every arc, input slew and load, each
-  with its own supply, input source and load capacitor, so that a 7 x 7 table is one transient. It
-  also holds a copy for every input state, whose supply current at the operating point is the
-  leakage of that state.
+- Each arc then gets a table circuit of its own. It holds one copy of the cell for each of the
+  seven loads, each with its own supply, input source and load capacitor, and runs one transient
+  for each of the seven input slews. Between transients the copies' input sources are given the
+  next slew's waveform by ``alter``, so a 7 x 7 table is one circuit and seven transients.
+- A leakage circuit holds a copy for every input state of every cell, whose supply current at
+  the operating point is the leakage of that state.
 
 Each copy's input rises at 0.5 ns and falls 12 ns later, as a straight ramp whose 20% to 80% time
 is the table's slew. Delays are taken at 50% and transitions from 20% to 80%, as in the kit's
@@ -26,6 +28,26 @@ libraries. Internal energy is the supply charge in each 12 ns window times vdd, 
 current of the new state, and less the load's C V\ :sup:`2` on the rising edge, so that rise plus
 fall is the energy beyond the load's. Pin capacitance is the input charge over the swing of the
 copy at 53 ps and the lightest load.
+
+Supply and input charge are read from charge meters: a current-controlled source copies the
+supply current of a copy into a 1 pF capacitor that starts at 0 V. A ``meas integ`` of the supply
+current, which joins the gear method's currents by straight lines, lost a tenth of an internal
+energy once the time steps were long (jv_inv_1 rising at 53 ps into 0.078 pF at tt: 0.0067 pJ
+against 0.0076 pJ at 1 ps steps). The meter gave the 1 ps figure at 0.1 ns steps. Each edge of a
+switching input also carries a point every 20 ps. The points are breakpoints, so a 2.5 ns ramp is
+stepped finely while the quiet part of the window keeps its long step. Without them the
+short-circuit charge of the slowest edge turned a near-zero energy over (jv_nand2_1 A falling at
+1.5 ns into its third load at ss: +1.4e-5 pJ, against -4.0e-6 pJ at 1 ps steps).
+
+Every table copy prints the capacitance of the load it is measured on and the 20% to 80% time of
+its first input edge, and the characteriser stops if either is off its index (by 1e-4 and 1%).
+A failed ``alter`` or a copy read from another copy's instance therefore ends the run rather than
+shifting a table. An ``alter`` line takes no more than about 500 points, so waveforms are held to
+480.
+
+Each circuit includes the corner's section of the kit's model library written out as its
+parameter and include lines, as signoff's own decks do. ngspice reads a ``.lib`` section several
+times more slowly, and each later ``source`` in the session more slowly again.
 
 ===================  =================================================================
 item                 value
@@ -37,43 +59,37 @@ arcs                 every input and side state that the function allows; with m
                      default arc holding the slowest entries
 leakage              every input state, and the mean as ``cell_leakage_power``
 simulator options    KLU, gear, reltol 1e-3, trtol 0.15, chgtol 1e-16
-longest step         0.1 ns in the logic table transient, 50 ps in the latch circuits
+longest step         0.1 ns in the logic tables, 20 ps in the latch tables, 50 ps in
+                     the constraint circuits
+input edges          a point every 20 ps
+charge meters        1 pF, from 0 V
 ===================  =================================================================
-
-Raising the logic transient's longest step from 10 ps to 0.1 ns (the views of commit 3e7fae0
-against those before it, both corners written on this machine) moved delays by at most 0.03 ps and
-transitions by at most 0.35 ps, but internal energies by up to 1.4e-4 pJ (1.7%, jv_inv_1 rising at
-1.5 ns slew into the heaviest load) and by up to 8e-6 pJ where the energy is near zero (jv_nand2_1
-falling, where the entry moved by a third). An internal energy below about 1e-5 pJ is a difference
-of large supply and load terms and carries no more than its sign. Two builds on this machine give
-the same file to the last digit, which is what the ``rebuilt`` check of ``signoff run`` holds to
-1%.
 
 Latches
 -------
 
-A latch (jv_dice_1) is characterised in the same session, after the logic cells, in three more
-circuits.
+A latch (jv_dice_1) is characterised in the same session, after the logic cells.
 
-- The latch table circuit holds a copy for every slew and load of two arcs. The data arc runs with
-  the enable tied high, D rising and 8.5 ns later falling. The enable arc sets the copy low, raises
-  D, then raises the enable, drops it, lowers D and raises the enable again, so Q rises on the first
+- Each of its two arcs gets a table circuit like a logic arc's. The data arc runs with the enable
+  tied high, D rising and 8.5 ns later falling. The enable arc sets the copy low, raises D, then
+  raises the enable, drops it, lowers D and raises the enable again, so Q rises on the first
   measured enable edge and falls on the second. Each supply integral covers the 4 ns after a
   measured edge, and the enable's fall capacitance comes from the 4 ns after its own fall. The
-  transient's longest step is 50 ps.
-- The latch's leakage copies, every input state with each level it can hold, sit in a small circuit
-  of their own: one operating point, with a ``.nodeset`` on the labelled storage nets for the
-  stored level. In the large table circuit the solver may step its sources up from zero, which
-  drops the nodeset, and a transient that writes the level first still carries the slow charging
-  of the write stacks' inner nodes 20 ns later (3.8 nW against 0.51 nW settled, D high and Q low
-  at tt). The characteriser stops if a copy's Q is not at its stored level.
-- The constraint circuit holds a copy for setup and for hold of each D edge at every enable and
-  data slew, and one for the enable's pulse width storing either level. Each copy's time is a
-  parameter. The session first runs every copy at both ends of its bracket and then halves the
-  brackets a fixed number of times, one transient per halving. A setup or pulse copy passes when Q
-  holds the new level 4.5 ns after the enable edge; a hold copy passes only when Q never crosses
-  half its swing, the rule signoff's arcs check applies to an output that should stand. The
-  characteriser stops unless each copy passed at the passing end and failed at the failing end.
+  transient's longest step is 20 ps, because at 50 ps the energy of D rising at 1.5 ns into the
+  sixth load at ss was 2.6e-4 pJ off the 2 ps figure.
+- The latch's leakage copies, every input state with each level it can hold, sit in the leakage
+  circuit with a ``.nodeset`` on the labelled storage nets for the stored level. A transient that
+  writes the level first still carries the slow charging of the write stacks' inner nodes 20 ns
+  later (3.8 nW against 0.51 nW settled, D high and Q low at tt). The characteriser stops if a
+  copy's Q is not at its stored level.
+- The constraint copies, one for setup and for hold of each D edge at every enable and data slew,
+  and one for the enable's pulse width storing either level, sit two to a circuit. Each copy's
+  time is a parameter. Each circuit runs its copies at both ends of their brackets and then halves
+  the brackets a fixed number of times, one transient per halving. A setup or pulse copy passes
+  when Q holds the new level 4.5 ns after the enable edge; a hold copy passes only when Q never
+  crosses half its swing, the rule signoff's arcs check applies to an output that should stand.
+  The characteriser stops unless each copy passed at the passing end and failed at the failing
+  end.
 
 ===================  =================================================================
 item                 value
@@ -108,3 +124,60 @@ A well tap has no logic or arc. In place of both, ``benches/tap.sp`` shows that 
 no current between the rails, and ``signoff run`` judges it as the row ``tap_current``. The fillers
 have no devices, and ``benches/fill.sp`` stands in for them in the same way (rows
 ``fill_1_current`` and ``fill_2_current``).
+
+Run time
+--------
+
+Until commit 60fb805 a corner's session held one table circuit for all logic arcs and one for the
+latch, and read the models by their ``.lib`` line. A rerun of that tt session alone on one core
+took 1090 s. The present session took 120 s at tt on one core (a run of the committed decks with a
+time stamp before each circuit, on a machine with one other job).
+
+=========================  =====================  ===================
+part of the tt session     commit 60fb805 (s)     now (s)
+=========================  =====================  ===================
+sources of the circuits    247                    included below
+probe                      24                     9
+logic tables               254                    33
+latch tables               289                    36
+leakage                    1                      1
+constraints                280                    42
+=========================  =====================  ===================
+
+Each remedy was measured on its own before it was kept.
+
+=============================================  ===================================================
+remedy                                         measured
+=============================================  ===================================================
+``destroy all`` and ``remcirc`` between        no change: sourcing the model section alone took
+circuits                                       7, 22 and 44 s as the first, second and third
+                                               circuit, with both commands before the third
+models written out in place of ``.lib``        the latch leakage circuit sourced in 2.2 s against
+                                               13.7 s, and a second time in 3.7 s against 37.9 s,
+                                               with the same currents to the last digit
+one circuit for each cell and slew in place    the logic tables' transients took 57 s in 21
+of one for all logic arcs                      circuits against 278 s in one; a copy's edges add
+                                               time points at which every other copy is solved
+several setup candidates in one transient      nine candidates in each of three transients took
+in place of one halving per transient          19.8 s for one constraint, one copy halved nine
+                                               times 3.3 s
+constraint copies in each circuit              one: 71 s, two: 69 s, four: 82 s for all twenty
+=============================================  ===================================================
+
+Before the views were rebuilt, every entry of both CI corners was compared with the committed
+Liberty of commit 60fb805 by ``python3 -m study.liberty_change``, with the tolerance of each kind
+of table below. The worst change of each kind, as a share of its tolerance, is given for the run
+that wrote the views now committed.
+
+===================  ==========================================  =========  =========
+kind                 tolerance                                   tt         ss
+===================  ==========================================  =========  =========
+delay                1% or 1 ps                                  0.10       0.11
+transition           1% or 1 ps                                  0.33       0.38
+internal energy      2% or 2e-4 pJ; under 1e-5 pJ by sign        0.72       0.57
+leakage              1%                                          0          0.001
+pin capacitance      1%                                          0.06       0.03
+load index           1%                                          0.001      0.014
+setup and hold       one halving (5.9 ps)                        0          0
+pulse width          one halving (4.9 ps)                        0          0
+===================  ==========================================  =========  =========

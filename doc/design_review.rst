@@ -142,3 +142,40 @@ Second review
        tap check judges against it, with its unit case just past 15 um.
      - ``javot.checks.taps`` unit cases at 14.999 um (passes) and 15.000 um (fails), and the check
        on the routed block in ``make test``.
+
+Third review
+------------
+
+A third reading of the plan, against the work orders for the steps after the central cells, found
+two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A tolerance of 1% on every Liberty entry, applied to a faster characteriser, also binds the
+       internal energy tables. A change of the logic time step alone moved one energy entry by 1.7%
+       and entries near zero by a third, so no speed-up could meet it.
+     - serious
+     - Tolerance by kind of table: delays and transitions 1% or 1 ps, internal energy 2% or
+       2e-4 pJ with entries under 1e-5 pJ by sign only, leakage and pin capacitance 1%,
+       constraints one halving step. ``python3 -m study.liberty_change`` compares two libraries
+       entry by entry on these terms, with unit cases just inside and past each tolerance.
+     - The characterisation repair compared both CI corners with the views of commit 60fb805
+       (the characterisation note). The worst change of each kind, as a share of its tolerance, is
+       0.72 for internal energy (tt), 0.38 for transitions and 0.11 for delays (ss), 0.06 for pin
+       capacitance, and 0 for setup, hold and pulse width.
+   * - 2
+     - Balance rows of the cells still to draw, added to the central cells' deck, would run in
+       each of its 30 mismatch samples too and double the balance bench's 32 runs in CI.
+     - serious
+     - The central cells' deck holds jv_inv_1, jv_nand2_1 and jv_maj3_1 only. Balance rows of later
+       cells go on a second deck at tt and ss without samples.
+     - The bench note gives a run's time and ``signoff/pending`` the bench's share of
+       ``signoff run`` on two cores.

@@ -20,6 +20,8 @@ FIRST_EDGE = 0.5                    # ns, start of the first input ramp
 HALF_PERIOD = 12.0                  # ns from one input edge to the next
 END = FIRST_EDGE + 2 * HALF_PERIOD  # ns
 SETTLED = 0.2                       # ns before a window ends, where the standing current is read
+SLEW_MATCH = 0.01                   # share by which a table copy's measured input slew may miss its own
+LOAD_MATCH = 1e-4                   # and its simulated load the index
 CAPACITANCE_POINT = (2, 0)          # slew and load index of the copy whose input charge gives the pin capacitance
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-13"
 LATCH_SLEWS = (0.01, 1.5)           # ns, constraint index of the enable and data edges
@@ -30,16 +32,21 @@ LATCH_ORIGIN = 4.0                  # ns, first measured enable edge, after the 
 LATCH_SPAN = 4.0                    # ns, supply integral after each measured edge of a latch
 LATCH_PERIOD = 8.5                  # ns between a latch copy's two measured edges
 STEP = 0.05                         # ns, ramp of the edges that only set a copy up
-LATCH_STEP = 0.05                   # ns, longest time step of a latch's transients; the step control still resolves each edge
+LATCH_STEP = 0.02                   # ns, longest time step of a latch's table transients, for the energy of a slow edge
+CONSTRAINT_STEP = 0.05              # ns, longest time step of the constraint transients; the step control still resolves each edge
+RAMP_STEP = 0.02                    # ns between the points of a switching input's edge
+ALTER_POINTS = 480                  # ngspice refuses an alter line of about 500 points
 LOGIC_STEP = 0.1                    # ns, longest time step of the logic tables, for the quiet part of each window
 CONSTRAINT_EDGE = 3.0               # ns, the enable edge that a constraint copy is timed against
 CONSTRAINT_END = 8.0                # ns
+CONSTRAINT_COPIES = 2               # per constraint circuit
+METER = 1e-12                       # F, of each charge meter
 POWER_PORTS = ("VPWR", "VPB")
 GROUND_PORTS = ("VGND", "VNB")
 CORNERS = ROOT / "signoff" / "javot.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 _VALUE = re.compile(r"^\s*([a-z_][\w()]*)\s*=\s*(\S+)")
-_FAILED = re.compile(r"failed|error|aborted|too small|singular|no convergence|not found", re.I)
+_FAILED = re.compile(r"failed|error|aborted|too small|too many|singular|no convergence|not found", re.I)
 
 
 class CharacterizeError(Exception):
@@ -95,10 +102,15 @@ class Copy:
     kind: str = None                # a constraint copy's setup, hold or pulse
     edge: int = None                # the level that a constraint copy's data edge moves to
     related: int = None             # index into LATCH_SLEWS of the enable edge
+    node: int = None                # index of the instance whose nets the copy measures, when it shares one
 
     @property
     def tag(self):
         return f"k{self.index}"
+
+    @property
+    def net(self):
+        return self.index if self.node is None else self.node
 
 
 def ramp(slew):
@@ -136,11 +148,41 @@ def pwl(name, node, points):
     return f"{name} {node} 0 pwl(" + " ".join(f"{time} {volts}" for time, volts in points) + ")"
 
 
-def source(copy, slew, vdd):
+def waveform(points):
+    """(time, volts) pairs in ns and V as SPICE words."""
+    return [(f"{time:.6g}n", f"{volts:.6g}") for time, volts in points]
+
+
+def alter(name, points):
+    """Control line that gives source name a new waveform, in place and without a reset."""
+    if len(points) > ALTER_POINTS:
+        raise CharacterizeError(f"{name}: {len(points)} waveform points, more than the {ALTER_POINTS} that one alter line takes")
+    return f"alter @{name}[pwl] = [ " + " ".join(f"{time} {volts}" for time, volts in waveform(points)) + " ]"
+
+
+def ramped(points):
+    """The same waveform with a point every RAMP_STEP along each edge.
+
+    Each point is a breakpoint that the time step must meet, so a slow edge is resolved as finely as a fast one
+    while the quiet part of a window keeps the long step. Without them the short-circuit charge of a 1.5 ns
+    edge is off by more than an internal energy near zero."""
+    found = [points[0]]
+    for (start, low), (stop, high) in zip(points, points[1:]):
+        if low != high and stop - start > RAMP_STEP:
+            count = math.ceil((stop - start) / RAMP_STEP)
+            found += [(start + (stop - start) * step / count, low + (high - low) * step / count) for step in range(1, count)]
+        found.append((stop, high))
+    return found
+
+
+def rising(copy, slew, vdd):
     """The switching input: rises at the copy's origin, falls one period later."""
     rise, first, second = ramp(slew), copy.origin, copy.origin + copy.period
-    points = [(0, 0), (first, 0), (first + rise, vdd), (second, vdd), (second + rise, 0)]
-    return pwl(f"vi{copy.index}", f"i{copy.index}", [(f"{time:.6g}n", f"{volts:.6g}") for time, volts in points])
+    return ramped([(0, 0), (first, 0), (first + rise, vdd), (second, vdd), (second + rise, 0)])
+
+
+def source(copy, slew, vdd):
+    return pwl(f"vi{copy.net}", f"i{copy.net}", waveform(rising(copy, slew, vdd)))
 
 
 def edges(arc):
@@ -148,10 +190,28 @@ def edges(arc):
     return ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
 
 
-def measures(copy, arc, vdd, charges=False):
-    """meas lines for both output edges of a copy, and their names."""
-    out = f"v(o{copy.index}_{arc.output.lower()})"
-    lines = []
+def meters(copy, supply=True, charges=False):
+    """Circuit lines that integrate the copy's supply charge, and its input charge, on capacitors of METER.
+
+    Integrating the supply current in a meas line missed a tenth of an internal energy where the time steps
+    are long, because the gear method's currents joined by straight lines do not sum to the charge that moved.
+    A capacitor integrates with the circuit's own method, so its charge follows the circuit's at any step."""
+    k, lines, nodes = copy.index, [], []
+    if supply:
+        lines += [f"fm{k} 0 m{k} vs{k} -1", f"cm{k} m{k} 0 {METER:g}"]
+        nodes.append(f"v(m{k})=0")
+    if charges:
+        lines += [f"fn{k} 0 n{k} vi{k} -1", f"cn{k} n{k} 0 {METER:g}"]
+        nodes.append(f"v(n{k})=0")
+    return lines + [".ic " + " ".join(nodes)]
+
+
+def measures(copy, arc, vdd, energy=True, charges=False):
+    """meas lines for both output edges of a copy, and the 20% to 80% time of its first input edge.
+
+    Energy and charge are read from the copy's meters at each window's ends."""
+    out, driven = f"v(o{copy.net}_{arc.output.lower()})", f"v(i{copy.net})"
+    lines = [f"meas tran {copy.tag}_i1 trig {driven} val={0.2 * vdd:.6g} rise=1 targ {driven} val={0.8 * vdd:.6g} rise=1"]
     for window, edge in enumerate(edges(arc), 1):
         start = copy.origin + (window - 1) * copy.period
         stop = start + copy.span
@@ -159,14 +219,24 @@ def measures(copy, arc, vdd, charges=False):
         lines += [
             f"meas tran {copy.tag}_t{window} when {out}={0.5 * vdd:.6g} {edge}=1",
             f"meas tran {copy.tag}_s{window} trig {out} val={low:.6g} {edge}=1 targ {out} val={high:.6g} {edge}=1",
-            f"meas tran {copy.tag}_q{window} integ i(vs{copy.index}) from={start:.6g}n to={stop:.6g}n",
-            f"meas tran {copy.tag}_l{window} find i(vs{copy.index}) at={stop - SETTLED:.6g}n",
         ]
+        if energy:
+            lines += [
+                f"meas tran {copy.tag}_a{window} find v(m{copy.net}) at={start:.6g}n",
+                f"meas tran {copy.tag}_b{window} find v(m{copy.net}) at={stop:.6g}n",
+                f"meas tran {copy.tag}_l{window} find i(vs{copy.net}) at={stop - SETTLED:.6g}n",
+            ]
         if charges:
             if window == 2 and copy.fall_at is not None:
                 start, stop = copy.fall_at, copy.fall_at + copy.span
-            lines.append(f"meas tran {copy.tag}_c{window} integ i(vi{copy.index}) from={start:.6g}n to={stop:.6g}n")
+            lines += [f"meas tran {copy.tag}_u{window} find v(n{copy.net}) at={start:.6g}n",
+                      f"meas tran {copy.tag}_v{window} find v(n{copy.net}) at={stop:.6g}n"]
     return lines
+
+
+def input_charge(found, copy, window):
+    """C drawn from a copy's input source in a window, from its meter."""
+    return (need(found, f"{copy.tag}_v{window}") - need(found, f"{copy.tag}_u{window}")) * METER
 
 
 # DECK
@@ -180,14 +250,44 @@ def smallest(name, candidates):
     return lines
 
 
-def header(corner, cells, title):
+def models(corner):
+    """The corner's section of the kit's model library, as its parameter and include lines.
+
+    ngspice reads a .lib section several times more slowly than the same lines written out, and each later
+    source in a session more slowly again, so the section is written out."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CharacterizeError("PDK_ROOT is not set")
-    models = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not models.is_file():
-        raise CharacterizeError(f"{models}: no such file")
-    lines = [f"* {title}", f'.lib "{models}" {corner["process"]}', f".temp {corner['temp']}", f".param vdd={corner['vdd']}", OPTIONS]
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise CharacterizeError(f"{path}: no such file") from None
+    process = re.escape(corner["process"])
+    section = re.search(rf"^\.lib\s+{process}\s*$(.*?)^\.endl\s+{process}\s*$", text, re.M | re.S | re.I)
+    if not section:
+        raise CharacterizeError(f"{path}: no section {corner['process']}")
+    lines = []
+    for line in section[1].splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if match := re.fullmatch(r"\.include\s+[\"']?([^\"'\s]+)[\"']?", line, re.I):
+            included = path.parent / match[1]
+            if not included.is_file():
+                raise CharacterizeError(f"{path}: section {corner['process']} includes {included}, which is missing")
+            lines.append(f'.include "{included}"')
+        elif re.match(r"\.param\s", line, re.I):
+            lines.append(line)
+        else:
+            raise CharacterizeError(f"{path}: section {corner['process']} holds a line that is no parameter or include: {line}")
+    if not any(line.startswith(".include") for line in lines):
+        raise CharacterizeError(f"{path}: section {corner['process']} includes no model file")
+    return lines
+
+
+def header(corner, cells, title):
+    lines = [f"* {title}", *models(corner), f".temp {corner['temp']}", f".param vdd={corner['vdd']}", OPTIONS]
     lines += [f'.include "{EXTRACTED / (name + ".spice")}"' for name in cells]
     return lines
 
@@ -221,44 +321,79 @@ def load_expression(cell, point):
     return f"{{cmin*pow(cmax_{cell}/cmin,{point}/{LOAD_POINTS - 1})}}"
 
 
-def table_circuit(corner, cells, entries, orders, tables, leaks, vdd, file):
-    """(circuit lines, control lines) of one transient over the table copies and one operating point over the leakage copies."""
-    latched = entries[cells[0]]["kind"] == "sequential"
-    lines = header(corner, cells, f"javot tables at {corner['name']}")
-    lines.append(".param cmin=2f " + " ".join(f"cmax_{name}=100f" for name in cells))
-    saved = []
+def shared(tables):
+    """The table copies by arc, in order. Each arc has one instance for each load, which every slew reuses
+    through its node; the instances are the copies of the first slew."""
+    groups = {}
     for copy in tables:
-        entry = entries[copy.cell]
-        loads = {copy.arc.output: load_expression(copy.cell, copy.load)}
+        groups.setdefault((copy.cell, copy.arc), []).append(copy)
+    for copies in groups.values():
+        first = {copy.load: copy for copy in copies if copy.slew == 0}
+        if sorted(first) != list(range(LOAD_POINTS)) or len(copies) != len(SLEWS) * LOAD_POINTS:
+            raise CharacterizeError(f"{copies[0].cell}: the table copies of an arc are not one per slew and load")
+        for copy in copies:
+            copy.node = first[copy.load].index
+    return list(groups.values())
+
+
+def inputs(copy, vdd):
+    """The switching source of a table copy at its own slew, as a control line that alters the shared instance."""
+    if copy.arc.sense == "non_unate":
+        return alter(f"vi{copy.net}", enable_points(copy, SLEWS[copy.slew], vdd))
+    return alter(f"vi{copy.net}", rising(copy, SLEWS[copy.slew], vdd))
+
+
+def table_circuit(corner, copies, entries, orders, vdd, file):
+    """(circuit lines, control lines) of one arc: an instance for each load, and one transient for each slew."""
+    name = copies[0].cell
+    entry = entries[name]
+    latched = entry["kind"] == "sequential"
+    instances = [copy for copy in copies if copy.net == copy.index]
+    lines = header(corner, [name], f"javot {name} {copies[0].arc.related} tables at {corner['name']}")
+    lines.append(f".param cmin=2f cmax_{name}=100f")
+    saved = []
+    for copy in instances:
+        loads = {copy.arc.output: load_expression(name, copy.load)}
         if copy.arc.sense == "non_unate":
-            data = entry["latch"]["data_in"]
-            lines += instance(copy, entry, orders[copy.cell], {data: f"d{copy.index}"}, copy.arc.related, loads, vdd)
+            lines += instance(copy, entry, orders[name], {entry["latch"]["data_in"]: f"d{copy.index}"}, copy.arc.related, loads, vdd)
             lines += enable_sources(copy, SLEWS[copy.slew], vdd)
         else:
-            lines += instance(copy, entry, orders[copy.cell], dict(copy.arc.side), copy.arc.related, loads, vdd)
+            lines += instance(copy, entry, orders[name], dict(copy.arc.side), copy.arc.related, loads, vdd)
             lines.append(source(copy, SLEWS[copy.slew], vdd))
-        saved += [f"v(o{copy.index}_{copy.arc.output.lower()})", f"i(vs{copy.index})"]
-        if (copy.slew, copy.load) == CAPACITANCE_POINT:
-            saved.append(f"i(vi{copy.index})")
-    for copy in leaks:
-        lines += instance(copy, entries[copy.cell], orders[copy.cell], dict(copy.state), vdd=vdd)
+        lines += meters(copy, charges=copy.load == CAPACITANCE_POINT[1])
+        saved += [f"v(i{copy.index})", f"v(o{copy.index}_{copy.arc.output.lower()})", f"i(vs{copy.index})", f"v(m{copy.index})"]
+        if copy.load == CAPACITANCE_POINT[1]:
+            saved.append(f"v(n{copy.index})")
     lines.append(".end")
-    control = [f"source {file}", "alterparam cmin = $value_cmin"]
-    control += [f"alterparam cmax_{name} = $value_{name}" for name in cells]
-    control.append("reset")
-    # A failed alterparam would leave the default loads in place while the Liberty index states others.
-    for name in cells:
-        heaviest = next(copy for copy in tables if copy.cell == name and copy.load == LOAD_POINTS - 1)
-        control += [f"let simulated_{name} = @c{heaviest.index}_{heaviest.arc.output.lower()}[capacitance]", f"print simulated_{name}"]
-    if not latched:
-        control.append("op")
-        control += [f"print i(vs{copy.index})" for copy in leaks]
-        control += ["save " + " ".join(saved), f"tran 10p {END:.6g}n 0 {LOGIC_STEP:.6g}n"]
+
+    control = [f"source {file}", "alterparam cmin = $value_cmin", f"alterparam cmax_{name} = $value_{name}", "reset"]
+    # Each copy prints the load of the instance it is measured on, so that a failed alterparam or a copy
+    # read from the wrong instance stops the run.
+    for copy in copies:
+        control += [f"let load_{copy.tag} = @c{copy.net}_{copy.arc.output.lower()}[capacitance]", f"print load_{copy.tag}"]
+    control.append("save " + " ".join(saved))
+    if latched:
+        stop = max(copy.origin + copy.period + copy.span for copy in copies) + SETTLED
+        analysis = f"tran 10p {stop:.6g}n 0 {LATCH_STEP:.6g}n"
     else:
-        stop = max(copy.origin + copy.period + copy.span for copy in tables) + SETTLED
-        control += ["save " + " ".join(saved), f"tran 10p {stop:.6g}n 0 {LATCH_STEP:.6g}n"]
-    for copy in tables:
-        control += measures(copy, copy.arc, vdd, charges=(copy.slew, copy.load) == CAPACITANCE_POINT)
+        analysis = f"tran 10p {END:.6g}n 0 {LOGIC_STEP:.6g}n"
+    for slew in range(len(SLEWS)):
+        running = [copy for copy in copies if copy.slew == slew]
+        control += [inputs(copy, vdd) for copy in running] + [analysis]
+        for copy in running:
+            control += measures(copy, copy.arc, vdd, charges=(copy.slew, copy.load) == CAPACITANCE_POINT)
+        control.append("destroy all")
+    return lines, control + ["remcirc"]
+
+
+def constraint_circuit(corner, copies, entries, orders, vdd, file):
+    """(circuit lines, control lines) of a few constraint copies and their bisection."""
+    lines = header(corner, sorted({copy.cell for copy in copies}), f"javot latch constraints at {corner['name']}")
+    lines.append(".param cmin=2f " + " ".join(f"t{copy.index}={bounds(copy)[0]:.6g}" for copy in copies))
+    for copy in copies:
+        lines += constraint_copy(copy, entries[copy.cell], orders[copy.cell], vdd)
+    lines.append(".end")
+    control = [f"source {file}", "alterparam cmin = $value_cmin", "reset", *bisection(copies, vdd), "destroy all", "remcirc"]
     return lines, control
 
 
@@ -282,15 +417,15 @@ def decks(corner, cells, entries, folder):
         load = {copy.arc.output: f"{copy.probe}p" if copy.probe else "2f"}
         lines = instance(copy, entries[copy.cell], orders[copy.cell], side, copy.arc.related, load, vdd)
         probe += lines + [source(copy, SLEWS[copy.slew], vdd)]
-    probe.append(".end")
+    probe += meters(reference, supply=False, charges=True) + [".end"]
     control += ["source probe.cir", f"tran 10p {END:.6g}n"]
-    control += measures(reference, reference.arc, vdd, charges=True)
-    control.append(f"let cmin = abs({reference.tag}_c1) / {vdd}")
+    control += measures(reference, reference.arc, vdd, energy=False, charges=True)
+    control.append(f"let cmin = abs({reference.tag}_v1 - {reference.tag}_u1) * {METER:g} / {vdd}")
     for name in cells:
         pairs = [probes[at:at + 2] for at in range(0, len(probes), 2) if probes[at].cell == name]
         estimates = []
         for light, heavy in pairs:
-            control += measures(light, light.arc, vdd) + measures(heavy, heavy.arc, vdd)
+            control += measures(light, light.arc, vdd, energy=False) + measures(heavy, heavy.arc, vdd, energy=False)
             for window in (1, 2):
                 slope = f"({heavy.tag}_s{window} - {light.tag}_s{window})"
                 estimates.append(f"{heavy.probe}e-12 + ({MAX_TRANSITION}e-9 - {heavy.tag}_s{window}) * {heavy.probe - light.probe:.6g}e-12 / {slope}")
@@ -299,44 +434,32 @@ def decks(corner, cells, entries, folder):
     control += [f'echo "probe_cmax_{name} = $&cmax_{name}"' for name in cells]
     control.append('set value_cmin = "$&cmin"')
     control += [f'set value_{name} = "$&cmax_{name}"' for name in cells]
+    control += ["destroy all", "remcirc"]
 
     # TABLE CIRCUITS
-    # Latches get a circuit of their own with shorter windows, so that their many devices do not step through
-    # the edges of the logic cells. Every source of a circuit loads more slowly than the one before it in
-    # the same ngspice session, so the circuits are few.
+    # Each arc is a circuit of its own, with one instance for each load, and each slew is a transient that
+    # alters the instances' inputs. A transient's cost grows faster than its copies, because each copy's edges
+    # add time points that every other copy is solved at, so small circuits run the tables several times faster.
     circuits = {}
-    for kind, file in (("logic", "main.cir"), ("sequential", "latch.cir")):
-        group = [name for name in cells if entries[name]["kind"] == kind]
-        if group:
-            plain = [c for c in leaks if c.cell in group] if kind == "logic" else []
-            circuits[file] = table_circuit(corner, group, entries, orders, [c for c in tables if c.cell in group],
-                                           plain, vdd, file)
-    # A latch's leakage copies get a small circuit of their own: the solver of a large one may step its
-    # sources from zero, which drops the nodeset that holds each stored level.
-    latched = [c for c in leaks if entries[c.cell]["kind"] == "sequential"]
-    if latched:
-        group = sorted({copy.cell for copy in latched})
-        circuits["leakage.cir"] = leakage_circuit(corner, group, entries, orders, latched, vdd)
-    for file, (lines, commands) in circuits.items():
-        control += commands
+    for number, copies in enumerate(shared(tables), 1):
+        file = f"table{number}.cir"
+        circuits[file] = table_circuit(corner, copies, entries, orders, vdd, file)
 
-    # CONSTRAINT CIRCUIT
+    # LEAKAGE CIRCUIT
+    if leaks:
+        circuits["leakage.cir"] = leakage_circuit(corner, sorted({copy.cell for copy in leaks}), entries, orders, leaks, vdd)
+
+    # CONSTRAINT CIRCUITS
     limits = constraint_plan(cells, entries, len(probes) + len(tables) + len(leaks) + 1)
-    if limits:
-        bench = header(corner, sorted({copy.cell for copy in limits}), f"javot latch constraints at {corner['name']}")
-        bench.append(".param cmin=2f " + " ".join(f"t{copy.index}={bounds(copy)[0]:.6g}" for copy in limits))
-        for copy in limits:
-            bench += constraint_copy(copy, entries[copy.cell], orders[copy.cell], vdd)
-        bench.append(".end")
-        control += ["source constraints.cir", "alterparam cmin = $value_cmin", "reset"]
-        control += bisection(limits, vdd)
+    for number, at in enumerate(range(0, len(limits), CONSTRAINT_COPIES), 1):
+        file = f"constraints{number}.cir"
+        circuits[file] = constraint_circuit(corner, limits[at:at + CONSTRAINT_COPIES], entries, orders, vdd, file)
 
     folder.mkdir(parents=True, exist_ok=True)
-    if limits:
-        (folder / "constraints.cir").write_text("\n".join(bench) + "\n")
     (folder / "probe.cir").write_text("\n".join(probe) + "\n")
-    for file, (lines, _) in circuits.items():
+    for file, (lines, commands) in circuits.items():
         (folder / file).write_text("\n".join(lines) + "\n")
+        control += commands
     session = [f"* javot characterisation at {corner['name']}", ".control", "set num_threads=1", "set ngbehavior=hsa",
                *control, "quit", ".endc", ".end"]
     (folder / "session.sp").write_text("\n".join(session) + "\n")
@@ -380,7 +503,8 @@ def figures(found, copy, window, edge, load, vdd):
     start = copy.origin + (window - 1) * copy.period
     delay = need(found, f"{copy.tag}_t{window}") * 1e9 - (start + ramp(SLEWS[copy.slew]) / 2)
     transition = need(found, f"{copy.tag}_s{window}") * 1e9
-    charge = -(need(found, f"{copy.tag}_q{window}") - need(found, f"{copy.tag}_l{window}") * copy.span * 1e-9)
+    supplied = (need(found, f"{copy.tag}_b{window}") - need(found, f"{copy.tag}_a{window}")) * METER
+    charge = supplied + need(found, f"{copy.tag}_l{window}") * copy.span * 1e-9
     energy = charge * vdd * 1e12 - (load * vdd * vdd if edge == "rise" else 0.0)
     if transition <= 0:
         raise CharacterizeError(f"{copy.cell} {copy.arc.related}->{copy.arc.output} {edge}: transition {transition:.4g} ns")
@@ -395,11 +519,17 @@ def collect(found, corner, cells, entries, tables, leaks, limits=()):
     for name in cells:
         entry = entries[name]
         loads = load_axis(cmin, need(found, f"probe_cmax_{name}") * 1e12)
-        simulated = need(found, f"simulated_{name}") * 1e12
-        if abs(simulated - loads[-1]) > 1e-4 * loads[-1]:
-            raise CharacterizeError(f"{name}: the heaviest load simulated is {simulated:.6g} pF, not the {loads[-1]:.6g} pF of the index")
         results[name] = {"entry": entry, "slews": list(SLEWS), "loads": loads, "arcs": {}, "capacitance": {}, "leakage": {}}
     for copy in tables:
+        load = results[copy.cell]["loads"][copy.load]
+        simulated = need(found, f"load_{copy.tag}") * 1e12
+        if abs(simulated - load) > LOAD_MATCH * load:
+            raise CharacterizeError(f"{copy.cell} {copy.arc.related}: copy {copy.tag} was simulated into {simulated:.6g} pF, "
+                                    f"not the {load:.6g} pF of its index")
+        slew = need(found, f"{copy.tag}_i1") * 1e9
+        if abs(slew - SLEWS[copy.slew]) > SLEW_MATCH * SLEWS[copy.slew]:
+            raise CharacterizeError(f"{copy.cell} {copy.arc.related}: copy {copy.tag} ran at an input slew of {slew:.4g} ns, "
+                                    f"not its {SLEWS[copy.slew]:g} ns")
         result = results[copy.cell]
         arc = result["arcs"].setdefault(copy.arc, {kind: [[None] * LOAD_POINTS for _ in SLEWS] for kind in liberty.TABLES})
         load = result["loads"][copy.load]
@@ -410,7 +540,7 @@ def collect(found, corner, cells, entries, tables, leaks, limits=()):
             arc[f"{edge}_power"][copy.slew][copy.load] = energy
             if (copy.slew, copy.load) == CAPACITANCE_POINT:
                 pin = "rise_capacitance" if window == 1 else "fall_capacitance"
-                farads = abs(need(found, f"{copy.tag}_c{window}")) / vdd
+                farads = abs(input_charge(found, copy, window)) / vdd
                 result["capacitance"].setdefault(copy.arc.related, {}).setdefault(pin, []).append(farads * 1e12)
     for copy in leaks:
         entry = entries[copy.cell]
@@ -453,17 +583,22 @@ def latch_states(entry):
     return found
 
 
-def enable_sources(copy, slew, vdd):
-    """Enable and data sources of an enable-arc copy: the output is set low, then the enable rises twice,
-    first with the data high and then low, and falls between."""
+def enable_points(copy, slew, vdd):
+    """The enable of an enable-arc copy: the output is set low, then the enable rises twice, first with the
+    data high and then low, and falls between."""
     rise, origin, period = ramp(slew), copy.origin, copy.period
     close = origin - ramp(max(SLEWS)) - 0.25
-    enable = [(0, vdd), (close - rise / 2, vdd), (close + rise / 2, 0), (origin, 0), (origin + rise, vdd),
-              (copy.fall_at, vdd), (copy.fall_at + rise, 0), (origin + period, 0), (origin + period + rise, vdd)]
-    first, second = origin - 1.0, copy.fall_at + copy.span + SETTLED
+    measured = ramped([(close + rise / 2, 0), (origin, 0), (origin + rise, vdd), (copy.fall_at, vdd), (copy.fall_at + rise, 0),
+                       (origin + period, 0), (origin + period + rise, vdd)])
+    return [(0, vdd), (close - rise / 2, vdd)] + measured
+
+
+def enable_sources(copy, slew, vdd):
+    """Enable and data sources of an enable-arc copy."""
+    first, second = copy.origin - 1.0, copy.fall_at + copy.span + SETTLED
     data = [(0, 0), (first, 0), (first + STEP, vdd), (second, vdd), (second + STEP, 0)]
-    return [pwl(f"vi{copy.index}", f"i{copy.index}", [(f"{time:.6g}n", f"{volts:.6g}") for time, volts in enable]),
-            pwl(f"vd{copy.index}", f"d{copy.index}", [(f"{time:.6g}n", f"{volts:.6g}") for time, volts in data])]
+    return [pwl(f"vi{copy.net}", f"i{copy.net}", waveform(enable_points(copy, slew, vdd))),
+            pwl(f"vd{copy.net}", f"d{copy.net}", waveform(data))]
 
 
 def held(copy, entry, vdd):
@@ -478,18 +613,19 @@ def held(copy, entry, vdd):
 
 
 def leakage_circuit(corner, cells, entries, orders, leaks, vdd):
-    """(circuit lines, control lines) of one operating point over the leakage copies of latches."""
-    lines = header(corner, cells, f"javot latch leakage at {corner['name']}")
+    """(circuit lines, control lines) of one operating point over every leakage copy."""
+    lines = header(corner, cells, f"javot leakage at {corner['name']}")
     lines.append(".param cmin=2f")
-    for copy in leaks:
-        entry = entries[copy.cell]
-        lines += instance(copy, entry, orders[copy.cell], dict(copy.state), vdd=vdd) + held(copy, entry, vdd)
-    lines.append(".end")
     control = ["source leakage.cir", "op"]
     for copy in leaks:
-        output = entries[copy.cell]["outputs"][0].lower()
-        control += [f"print i(vs{copy.index})", f"print v(o{copy.index}_{output})"]
-    return lines, control
+        entry = entries[copy.cell]
+        lines += instance(copy, entry, orders[copy.cell], dict(copy.state), vdd=vdd)
+        control.append(f"print i(vs{copy.index})")
+        if entry["kind"] == "sequential":
+            lines += held(copy, entry, vdd)
+            control.append(f"print v(o{copy.index}_{entry['outputs'][0].lower()})")
+    lines.append(".end")
+    return lines, control + ["remcirc"]
 
 
 def constraint_plan(cells, entries, first):
@@ -566,7 +702,7 @@ def bisection(copies, vdd, halvings=HALVINGS):
     lines = []
     for end, index in (("pass", 0), ("fail", 1)):
         lines += [f"alterparam t{copy.index} = {bounds(copy)[index]:.6g}" for copy in copies]
-        lines += ["reset", f"tran 10p {CONSTRAINT_END:.6g}n 0 {LATCH_STEP:.6g}n"]
+        lines += ["reset", f"tran 10p {CONSTRAINT_END:.6g}n 0 {CONSTRAINT_STEP:.6g}n"]
         for copy in copies:
             lines += outcome(copy, f"{copy.tag}_{end}") + [f'echo "{copy.tag}_{end} = $&{copy.tag}_{end}"']
     for copy in copies:
@@ -576,7 +712,7 @@ def bisection(copies, vdd, halvings=HALVINGS):
     for copy in copies:
         lines += [f"let {copy.tag}_mid = (${copy.tag}_hi + ${copy.tag}_lo) / 2", f'set {copy.tag}_at = "$&{copy.tag}_mid"',
                   f"alterparam t{copy.index} = ${copy.tag}_at"]
-    lines += ["reset", f"tran 10p {CONSTRAINT_END:.6g}n 0 {LATCH_STEP:.6g}n"]
+    lines += ["reset", f"tran 10p {CONSTRAINT_END:.6g}n 0 {CONSTRAINT_STEP:.6g}n"]
     for copy in copies:
         lines += outcome(copy, f"{copy.tag}_ok")
         lines += [f"if {copy.tag}_ok > 0.5", f'set {copy.tag}_hi = "${copy.tag}_at"', "else", f'set {copy.tag}_lo = "${copy.tag}_at"', "end"]

@@ -1,6 +1,7 @@
 * FO4 delay balance of a schematic inverter and NAND2 against pfet width
 * make study runs it at tt and ss
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.option klu
 .param wp_inv=1.0 wp_nand=0.75
 
 .subckt inverter a y vdd vss

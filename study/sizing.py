@@ -105,11 +105,11 @@ def ring_measures(prefix):
 
 
 def header(corner, title):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
-    return [f"* {title}", f'.lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" {corner}', f".temp {TEMPERATURE}",
-            f".param vdd={VDD}", "vsupply vdd 0 {vdd}"]
+    try:
+        models = characterize.models({"process": corner})
+    except characterize.CharacterizeError as error:
+        raise StudyError(str(error)) from None
+    return [f"* {title}", *models, f".temp {TEMPERATURE}", f".param vdd={VDD}", ".option klu", "vsupply vdd 0 {vdd}"]
 
 
 def session(corner, netlists, kit):

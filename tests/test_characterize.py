@@ -49,7 +49,7 @@ class MeasurementTest(unittest.TestCase):
         """{edge: (delay, transition, energy)} of one copy of the ideal buffer name."""
         copy = Copy(0, name, arc=arc(sense), slew=0)
         lines = characterize.instance(copy, BUFFER, characterize.ports(BUFFERS, name), {}, "A", {"Y": f"{self.LOAD}p"}, VDD)
-        deck = [f"* {name}", characterize.OPTIONS, f'.include "{BUFFERS}"', *lines,
+        deck = [f"* {name}", characterize.OPTIONS, f'.include "{BUFFERS}"', *lines, *characterize.meters(copy),
                 characterize.source(copy, characterize.SLEWS[0], VDD), ".control",
                 f"tran 10p {characterize.END:.6g}n", *characterize.measures(copy, copy.arc, VDD), "quit", ".endc", ".end"]
         with tempfile.TemporaryDirectory() as folder:
@@ -85,21 +85,24 @@ class CollectTest(unittest.TestCase):
     CORNER = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
 
     def found(self, copy):
+        meter = 1 / characterize.METER
         return {
+            f"{copy.tag}_i1": characterize.SLEWS[copy.slew] * 1e-9,
             f"{copy.tag}_t1": window_time(1, 0.030, copy.slew), f"{copy.tag}_s1": 40e-12,
-            f"{copy.tag}_q1": -1e-14, f"{copy.tag}_l1": 0.0,
+            f"{copy.tag}_a1": 0.25, f"{copy.tag}_b1": 0.25 + 1e-14 * meter, f"{copy.tag}_l1": 0.0,
             f"{copy.tag}_t2": window_time(2, 0.070, copy.slew), f"{copy.tag}_s2": 90e-12,
-            f"{copy.tag}_q2": -3e-14, f"{copy.tag}_l2": 0.0,
-            f"{copy.tag}_c1": -3.6e-15, f"{copy.tag}_c2": 5.4e-15,
+            f"{copy.tag}_a2": 0.5, f"{copy.tag}_b2": 0.5 + 3e-14 * meter, f"{copy.tag}_l2": 0.0,
+            f"{copy.tag}_u1": 0.1, f"{copy.tag}_v1": 0.1 + 3.6e-15 * meter,
+            f"{copy.tag}_u2": 0.2, f"{copy.tag}_v2": 0.2 - 5.4e-15 * meter,
         }
 
-    def collect(self, name, slew=0, simulated=1.5e-13):
+    def collect(self, name, slew=0, load=0, simulated=2e-15, changes=None):
         entries = rules.library()
         table_arc = logic.arcs(entries[name])[0]
-        copy = Copy(0, name, arc=table_arc, slew=slew, load=0)
+        copy = Copy(0, name, arc=table_arc, slew=slew, load=load)
         leak = Copy(1, name, state=logic.states(entries[name])[0])
-        found = self.found(copy) | {"probe_cmin": 2e-15, f"probe_cmax_{name}": 1.5e-13, f"simulated_{name}": simulated, "i(vs1)": -2e-12}
-        result = characterize.collect(found, self.CORNER, [name], entries, [copy], [leak])[name]
+        found = self.found(copy) | {"probe_cmin": 2e-15, f"probe_cmax_{name}": 1.5e-13, "load_k0": simulated, "i(vs1)": -2e-12}
+        result = characterize.collect(found | (changes or {}), self.CORNER, [name], entries, [copy], [leak])[name]
         return table_arc, result
 
     def assert_windows(self, tables, first, second):
@@ -108,11 +111,27 @@ class CollectTest(unittest.TestCase):
             self.assertAlmostEqual(tables[f"{edge}_transition"][0][0], transition, places=9)
 
     def test_simulated_load_off_the_index_fails(self):
-        self.collect("jv_inv_1", simulated=1.5e-13 * (1 + 0.9e-4))
-        with self.assertRaisesRegex(characterize.CharacterizeError, "heaviest load simulated"):
-            self.collect("jv_inv_1", simulated=1.5e-13 * (1 + 1.1e-4))
-        with self.assertRaisesRegex(characterize.CharacterizeError, "heaviest load simulated"):
-            self.collect("jv_inv_1", simulated=1e-13)
+        last = characterize.LOAD_POINTS - 1
+        self.collect("jv_inv_1", load=last, simulated=1.5e-13 * (1 + 0.9e-4))
+        with self.assertRaisesRegex(characterize.CharacterizeError, "k0 was simulated into"):
+            self.collect("jv_inv_1", load=last, simulated=1.5e-13 * (1 + 1.1e-4))
+        with self.assertRaisesRegex(characterize.CharacterizeError, "k0 was simulated into"):
+            self.collect("jv_inv_1", load=last, simulated=1.5e-13 * (1 - 1.1e-4))
+        with self.assertRaisesRegex(characterize.CharacterizeError, "k0 was simulated into"):
+            self.collect("jv_inv_1", load=last - 1, simulated=1.5e-13)
+
+    def test_input_slew_off_its_own_fails(self):
+        slew = characterize.SLEWS[3] * 1e-9
+        self.collect("jv_inv_1", slew=3, changes={"k0_i1": slew * 1.009})
+        with self.assertRaisesRegex(characterize.CharacterizeError, "input slew"):
+            self.collect("jv_inv_1", slew=3, changes={"k0_i1": slew * 1.011})
+        with self.assertRaisesRegex(characterize.CharacterizeError, "input slew"):
+            self.collect("jv_inv_1", slew=3, changes={"k0_i1": characterize.SLEWS[4] * 1e-9})
+
+    def test_missing_load_or_slew_fails(self):
+        for name in ("load_k0", "k0_i1", "k0_b2"):
+            with self.assertRaisesRegex(characterize.CharacterizeError, name):
+                self.collect("jv_inv_1", changes={name: math.nan})
 
     def test_negative_unate_falls_in_first_window(self):
         table_arc, result = self.collect("jv_inv_1")
@@ -145,7 +164,7 @@ class EnergyTest(unittest.TestCase):
     def energy(self, window, edge):
         copy = Copy(0, "jv_inv_1", arc=arc("negative_unate"), slew=0, load=0)
         found = {f"k0_t{window}": window_time(window, 0.05), f"k0_s{window}": 50e-12,
-                 f"k0_q{window}": -25e-15, f"k0_l{window}": -100e-9}
+                 f"k0_a{window}": 0.4, f"k0_b{window}": 0.4 + 25e-15 / characterize.METER, f"k0_l{window}": -100e-9}
         return characterize.figures(found, copy, window, edge, 0.01, VDD)[2]
 
     def test_rise_subtracts_load_energy(self):
@@ -219,20 +238,59 @@ class NetlistTest(unittest.TestCase):
 class HeaderTest(unittest.TestCase):
     CORNER = {"name": "ss_hot", "process": "ss", "vdd": 1.6, "temp": 100}
 
-    def header(self, root):
+    def header(self, root, corner=None):
         with mock.patch.dict(os.environ, {"PDK_ROOT": str(root)}), mock.patch.object(characterize, "EXTRACTED", EXTRACTED):
-            return characterize.header(self.CORNER, ["jv_inv_1", "jv_nand2_1"], "javot probe at ss")
+            return characterize.header(corner or self.CORNER, ["jv_inv_1", "jv_nand2_1"], "javot probe at ss")
 
-    def test_models_and_corner(self):
+    def kit(self, folder, section):
+        """A stand-in kit whose model library holds one ss section of the lines given."""
+        combined = Path(folder) / "sky130A" / "libs.tech" / "combined"
+        (combined / "continuous").mkdir(parents=True)
+        (combined / "continuous" / "models.spice").write_text("* models\n")
+        (combined / "sky130.lib.spice").write_text("\n".join([".lib ss", *section, ".endl ss"]) + "\n")
+        return folder
+
+    def test_section_written_out(self):
+        combined = KIT / "sky130A" / "libs.tech" / "combined"
         self.assertEqual(self.header(KIT), [
             "* javot probe at ss",
-            f'.lib "{KIT}/sky130A/libs.tech/combined/sky130.lib.spice" ss',
+            ".param MC_MM_SWITCH=0",
+            ".param corner_factor=1",
+            f'.include "{combined}/continuous/models.spice"',
+            f'.include "{combined}/corners/ss.spice"',
             ".temp 100",
             ".param vdd=1.6",
             characterize.OPTIONS,
             f'.include "{EXTRACTED}/jv_inv_1.spice"',
             f'.include "{EXTRACTED}/jv_nand2_1.spice"',
         ])
+
+    def test_each_corner_its_own_section(self):
+        lines = self.header(KIT, self.CORNER | {"process": "tt"})
+        self.assertNotIn(".param corner_factor=1", lines)
+        self.assertFalse(any("corners/ss.spice" in line for line in lines))
+
+    def test_missing_section_fails(self):
+        with self.assertRaisesRegex(CharacterizeError, "no section fs"):
+            self.header(KIT, self.CORNER | {"process": "fs"})
+
+    def test_other_line_in_section_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            kit = self.kit(folder, [".include continuous/models.spice", ".option scale=2"])
+            with self.assertRaisesRegex(CharacterizeError, "no parameter or include: .option scale=2"):
+                self.header(kit)
+
+    def test_missing_include_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            kit = self.kit(folder, [".include continuous/models.spice", ".include continuous/none.spice"])
+            with self.assertRaisesRegex(CharacterizeError, "none.spice, which is missing"):
+                self.header(kit)
+
+    def test_section_without_include_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            kit = self.kit(folder, [".param corner_factor=1"])
+            with self.assertRaisesRegex(CharacterizeError, "includes no model file"):
+                self.header(kit)
 
     def test_kit_without_models_fails(self):
         with self.assertRaisesRegex(CharacterizeError, "sky130.lib.spice: no such file"):
@@ -241,6 +299,24 @@ class HeaderTest(unittest.TestCase):
     def test_unset_pdk_root_fails(self):
         with self.assertRaisesRegex(CharacterizeError, "PDK_ROOT is not set"):
             self.header("")
+
+
+class ModelSectionTest(unittest.TestCase):
+    """The written-out section of the machine's kit gives the same transistor as its .lib line."""
+
+    def test_same_current_as_the_lib_line(self):
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            self.fail("PDK_ROOT is not set")
+        corner = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
+        device = ["vd d 0 1.8", "vg g 0 0.9", "x1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                  ".control", "op", "print i(vd)", "quit", ".endc", ".end"]
+        models = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+        with tempfile.TemporaryDirectory() as folder:
+            by_lib = characterize.values(simulate(folder, ["* lib line", f'.lib "{models}" tt', *device]))
+            written = characterize.values(simulate(folder, ["* written out", *characterize.models(corner), *device]))
+        self.assertLess(by_lib["i(vd)"], -1e-5)
+        self.assertEqual(written["i(vd)"], by_lib["i(vd)"])
 
 
 # SESSION DECKS
@@ -261,39 +337,77 @@ class DecksTest(unittest.TestCase):
     def setUp(self):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
         with mock.patch.dict(os.environ, {"PDK_ROOT": str(KIT)}), mock.patch.object(characterize, "EXTRACTED", EXTRACTED):
             self.probes, self.tables, _, _ = characterize.decks(
-                self.CORNER, ["jv_inv_1", "jv_nand2_1"], rules.library(), Path(folder.name))
-        self.session = (Path(folder.name) / "session.sp").read_text()
-        self.reference = int(re.search(r"^let cmin = abs\(k(\d+)_c1\)", self.session, re.M)[1])
+                self.CORNER, ["jv_inv_1", "jv_nand2_1"], rules.library(), self.folder)
+        self.session = (self.folder / "session.sp").read_text()
+        self.reference = int(re.search(r"^let cmin = abs\(k(\d+)_v1 - k\d+_u1\)", self.session, re.M)[1])
         self.measures = self.MEASURE.findall(self.session)
+        self.copies = {copy.index: copy for copy in self.tables}
+
+    def blocks(self):
+        """(alter lines, measure lines) of each table transient, in session order."""
+        found, alters, lines = [], [], self.session.splitlines()
+        for at, line in enumerate(lines):
+            if line.startswith("alter @"):
+                alters.append(line)
+            elif line.startswith("tran ") and alters:
+                stop = next(later for later in range(at, len(lines)) if lines[later] == "destroy all")
+                found.append((alters, [line for line in lines[at + 1:stop] if line.startswith("meas ")]))
+                alters = []
+        return found
 
     def test_charge_only_on_capacitance_copies(self):
         expected = {copy.index for copy in self.tables if (copy.slew, copy.load) == characterize.CAPACITANCE_POINT}
         self.assertEqual(len(expected), 3)
-        charged = {int(index) for index, kind, _, _ in self.measures if kind == "c"}
+        charged = {int(index) for index, kind, _, _ in self.measures if kind in "uv"}
         self.assertEqual(charged, expected | {self.reference})
         for index, kind, _, rest in self.measures:
-            if kind == "c":
-                self.assertTrue(rest.startswith(f"integ i(vi{index}) "), rest)
-        saved = " ".join(re.findall(r"^save (.+)$", self.session, re.M))
-        self.assertEqual({int(index) for index in re.findall(r"i\(vi(\d+)\)", saved)}, expected)
+            if kind in "uv":
+                net = self.copies[int(index)].net if int(index) in self.copies else int(index)
+                self.assertTrue(rest.startswith(f"find v(n{net}) "), rest)
+        circuits = "".join(path.read_text() for path in self.folder.glob("table*.cir"))
+        metered = {int(index) for index in re.findall(r"^fn(\d+) 0 n\d+ vi\d+ -1$", circuits, re.M)}
+        self.assertEqual(metered, {self.copies[index].net for index in expected})
 
     def test_control_lines_in_own_window(self):
-        copies = [copy.index for copy in self.probes + self.tables] + [self.reference]
+        copies = [copy.index for copy in self.tables]
         names = [(int(index), kind, int(window)) for index, kind, window, _ in self.measures]
         self.assertEqual(len(names), len(set(names)))
-        found = {(index, kind, window) for index, kind, window in names if kind in "ql"}
-        self.assertEqual(found, {(index, kind, window) for index in copies for kind in "ql" for window in (1, 2)})
+        found = {(index, kind, window) for index, kind, window in names if kind in "abl"}
+        self.assertEqual(found, {(index, kind, window) for index in copies for kind in "abl" for window in (1, 2)})
         for index, kind, window, rest in self.measures:
             start = characterize.FIRST_EDGE + (int(window) - 1) * characterize.HALF_PERIOD
             stop = start + characterize.HALF_PERIOD
-            if kind in "qc":
-                span = re.search(r" from=([\d.]+)n to=([\d.]+)n$", rest)
-                self.assertEqual((float(span[1]), float(span[2])), (start, stop), f"k{index}_{kind}{window}")
-            elif kind == "l":
+            if kind in "abl":
+                net = self.copies[int(index)].net
                 at = float(re.search(r" at=([\d.]+)n$", rest)[1])
+                self.assertIn(f"(m{net})" if kind in "ab" else f"(vs{net})", rest)
+            if kind == "a":
+                self.assertEqual(at, start, f"k{index}_a{window}")
+            elif kind == "b":
+                self.assertEqual(at, stop, f"k{index}_b{window}")
+            elif kind == "l":
                 self.assertTrue(start < at < stop, f"k{index}_{kind}{window} at {at} ns")
+
+    def test_each_transient_runs_its_copies_at_their_own_slew(self):
+        blocks = self.blocks()
+        self.assertEqual(len(blocks), 3 * len(characterize.SLEWS))
+        for alters, meas in blocks:
+            measured = [self.copies[index] for index in {int(index) for index in re.findall(r"^meas tran k(\d+)_", "\n".join(meas), re.M)}]
+            self.assertEqual(len(measured), characterize.LOAD_POINTS)
+            self.assertEqual(len({copy.slew for copy in measured}), 1)
+            self.assertEqual(sorted(copy.load for copy in measured), list(range(characterize.LOAD_POINTS)))
+            for copy in measured:
+                altered = next(line for line in alters if line.startswith(f"alter @vi{copy.net}[pwl]"))
+                self.assertEqual(altered, characterize.inputs(copy, VDD))
+
+    def test_each_copy_prints_its_own_load(self):
+        for copy in self.tables:
+            self.assertIn(f"let load_{copy.tag} = @c{copy.net}_y[capacitance]", self.session)
+            instance = self.copies[copy.net]
+            self.assertEqual((instance.cell, instance.arc, instance.load, instance.slew), (copy.cell, copy.arc, copy.load, 0))
 
     def test_cmax_from_own_probe_copies(self):
         estimates, pending = {}, None
@@ -332,6 +446,94 @@ class DecksTest(unittest.TestCase):
             found = characterize.values(simulate(folder, deck))
         self.assertAlmostEqual(found["probe_cmax_jv_inv_1"], 0.26e-12, delta=1e-17)
         self.assertAlmostEqual(found["probe_cmax_jv_nand2_1"], (0.2 - 0.1 / 6) * 1e-12, delta=1e-17)
+
+
+# SHARED INSTANCES
+def ramp_delay(ramp, rc):
+    """ns from a straight ramp's midpoint to the 50% point of the same ramp through rc."""
+    def level(time):
+        if time <= ramp:
+            return (time - rc * (1 - math.exp(-time / rc))) / ramp
+        return 1 - rc / ramp * (math.exp(ramp / rc) - 1) * math.exp(-time / rc)
+    low, high = 0.0, ramp + 20 * rc
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if level(middle) < 0.5 else (low, middle)
+    return low - ramp / 2
+
+
+class SharedInstanceTest(unittest.TestCase):
+    """The ideal buffer's circuit of one arc, seven loads reused at every slew; each load is 10k times its own RC."""
+
+    CMIN, CMAX = 2e-15, 1e-13
+    CORNER = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
+    ENTRY = {"name": "rc_buffer", "kind": "logic", "inputs": ["A"], "outputs": ["Y"], "function": {"Y": "A"}}
+
+    def copies(self):
+        found = [Copy(slew * characterize.LOAD_POINTS + load, "rc_buffer", arc=arc("positive_unate"), slew=slew, load=load)
+                 for slew in range(len(characterize.SLEWS)) for load in range(characterize.LOAD_POINTS)]
+        characterize.shared(found)
+        return found
+
+    def run_circuit(self, copies, edit=None):
+        """collect() of the circuit's run, after edit has changed its control lines."""
+        header = lambda corner, cells, title: [f"* {title}", characterize.OPTIONS, f'.include "{BUFFERS}"']
+        with mock.patch.object(characterize, "header", header):
+            lines, control = characterize.table_circuit(self.CORNER, copies, {"rc_buffer": self.ENTRY},
+                                                        {"rc_buffer": characterize.ports(BUFFERS, "rc_buffer")}, VDD, "table1.cir")
+        control = edit(control) if edit else control
+        session = ["* shared instances", ".control", f'set value_cmin = "{self.CMIN}"', f'set value_rc_buffer = "{self.CMAX}"',
+                   *control, "quit", ".endc", ".end"]
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "table1.cir").write_text("\n".join(lines) + "\n")
+            found = characterize.values(simulate(folder, session))
+        found |= {"probe_cmin": self.CMIN, "probe_cmax_rc_buffer": self.CMAX}
+        return characterize.collect(found, self.CORNER, ["rc_buffer"], {"rc_buffer": self.ENTRY}, copies, [])["rc_buffer"]
+
+    @classmethod
+    def setUpClass(cls):
+        cls.result = cls().run_circuit(cls().copies())
+
+    def test_every_load_and_slew(self):
+        tables = next(iter(self.result["arcs"].values()))
+        for slew, line in enumerate(tables["cell_rise"]):
+            for load, delay in enumerate(line):
+                rc = 10e3 * self.result["loads"][load] * 1e-12 * 1e9
+                expected = ramp_delay(characterize.ramp(characterize.SLEWS[slew]), rc)
+                self.assertAlmostEqual(delay, expected, delta=0.01 * expected + 1e-3, msg=f"slew {slew} load {load}")
+                self.assertAlmostEqual(tables["cell_fall"][slew][load], expected, delta=0.01 * expected + 1e-3)
+
+    def test_energy_from_the_meters(self):
+        tables = next(iter(self.result["arcs"].values()))
+        for load, capacitance in enumerate(self.result["loads"]):
+            swing = capacitance * VDD ** 2
+            self.assertAlmostEqual(tables["rise_power"][3][load], 0.0, delta=0.01 * swing)
+            self.assertAlmostEqual(tables["fall_power"][3][load], -swing, delta=0.01 * swing)
+
+    def test_swapped_slews_fail(self):
+        def swap(control):
+            lines = list(control)
+            first = [at for at, line in enumerate(lines) if line.startswith("alter @")]
+            size = characterize.LOAD_POINTS
+            lines[first[size]:first[size] + size], lines[first[2 * size]:first[2 * size] + size] = \
+                lines[first[2 * size]:first[2 * size] + size], lines[first[size]:first[size] + size]
+            return lines
+        with self.assertRaisesRegex(CharacterizeError, "ran at an input slew of"):
+            self.run_circuit(self.copies(), swap)
+
+    def test_copy_on_another_instance_fails(self):
+        copies = self.copies()
+        moved = next(copy for copy in copies if (copy.slew, copy.load) == (4, 2))
+        moved.node = next(copy for copy in copies if (copy.slew, copy.load) == (0, 3)).index
+        with self.assertRaisesRegex(CharacterizeError, f"copy {moved.tag} was simulated into"):
+            self.run_circuit(copies)
+
+    def test_missing_measure_fails(self):
+        copies = self.copies()
+        dropped = next(copy for copy in copies if (copy.slew, copy.load) == (5, 6))
+        edit = lambda control: [line for line in control if not line.startswith(f"meas tran {dropped.tag}_t2 ")]
+        with self.assertRaisesRegex(CharacterizeError, f"{dropped.tag}_t2"):
+            self.run_circuit(copies, edit)
 
 
 # LEAST CANDIDATE

@@ -14,7 +14,7 @@ module jv_dice_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
 
   specify
     (D => Q) = (0.3690, 0.5709);
-    (posedge GATE => (Q +: D)) = (0.3995, 0.5557);
+    (posedge GATE => (Q +: D)) = (0.3996, 0.5556);
   endspecify
 endmodule
 `endcelldefine

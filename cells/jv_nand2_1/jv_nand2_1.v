@@ -10,7 +10,7 @@ module jv_nand2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
 
   specify
     (A => Y) = (0.1102, 0.1208);
-    (B => Y) = (0.1138, 0.1182);
+    (B => Y) = (0.1139, 0.1182);
   endspecify
 endmodule
 `endcelldefine
