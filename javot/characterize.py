@@ -789,12 +789,16 @@ def characterize(corner_name, out, work):
     return path
 
 
-def main(argv=None):
+def arguments(argv=None):
     parser = argparse.ArgumentParser(prog="javot.characterize")
     parser.add_argument("corners", nargs="+", help="corner names of signoff/javot.limits.toml")
     parser.add_argument("--out", default=ROOT / "build" / "views")
     parser.add_argument("--work", default=ROOT / "build" / "characterize")
-    options = parser.parse_args(argv)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     Path(options.out).mkdir(parents=True, exist_ok=True)
     failed = False
     with concurrent.futures.ProcessPoolExecutor(max_workers=len(options.corners)) as pool:

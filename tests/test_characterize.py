@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import os
 import re
@@ -7,8 +9,9 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
-from javot import characterize, logic, rules
+from javot import ROOT, characterize, liberty, logic, rules
 from javot.characterize import CharacterizeError, Copy
+from tests.cases import liberty_cells
 
 CASES = Path(__file__).resolve().parent / "cases"
 BUFFERS = CASES / "characterize_rc_buffer.spice"
@@ -599,6 +602,63 @@ class CornerTest(unittest.TestCase):
         self.assertEqual(characterize.library_name({"process": "tt", "temp": 25, "vdd": 1.8}), "javot__tt_025C_1v80")
         self.assertEqual(characterize.library_name({"process": "ff", "temp": -40, "vdd": 1.95}), "javot__ff_n40C_1v95")
         self.assertEqual(characterize.library_name({"process": "ss", "temp": 100, "vdd": 1.6}), "javot__ss_100C_1v60")
+
+
+# SLEW AXIS
+class SlewAxisTest(unittest.TestCase):
+    """The characteriser's slew axis, as the Liberty writer emits it and as the committed tables carry it."""
+
+    def written(self, slews):
+        entry = rules.library()["jv_inv_1"]
+        result = liberty_cells.result(entry) | {"slews": list(slews)}
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "axis.lib"
+            path.write_text(liberty.library(liberty_cells.NAME, liberty_cells.CORNER, {"jv_inv_1": result}, [], liberty_cells.RULES))
+            cell, = liberty.read(path).all("cell")
+        timing = next(pin for pin in cell.all("pin") if pin.name == "Y").all("timing")[0]
+        return [liberty.values_of(table)[0] for table in timing.groups]
+
+    def test_writer_emits_the_axis(self):
+        for axis in self.written(characterize.SLEWS):
+            self.assertEqual(axis, list(characterize.SLEWS))
+
+    def test_axis_out_of_order_is_refused(self):
+        slews = list(characterize.SLEWS)
+        slews[4], slews[5] = slews[5], slews[4]
+        with self.assertRaisesRegex(liberty.LibertyError, "slew index is not in rising order"):
+            self.written(slews)
+
+    def test_committed_tables_carry_the_axis(self):
+        paths = sorted((ROOT / "lib").glob("javot__*.lib"))
+        self.assertEqual(len(paths), 2)
+        for path in paths:
+            tables = 0
+            for cell in liberty.read(path).all("cell"):
+                for pin in cell.all("pin"):
+                    for group in pin.all("timing") + pin.all("internal_power"):
+                        for table in group.groups:
+                            if table.kind in liberty.TABLES:
+                                self.assertEqual(liberty.values_of(table)[0], list(characterize.SLEWS), f"{path.name} {cell.name}")
+                                tables += 1
+            self.assertGreater(tables, 0)
+
+
+# COMMAND LINE
+class CommandTest(unittest.TestCase):
+    def test_default_folders(self):
+        options = characterize.arguments(["tt", "ss"])
+        self.assertEqual(options.corners, ["tt", "ss"])
+        self.assertEqual(Path(options.out), ROOT / "build" / "views")
+        self.assertEqual(Path(options.work), ROOT / "build" / "characterize")
+
+    def test_unknown_corner_fails_with_one(self):
+        with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stderr(io.StringIO()) as error:
+            self.assertEqual(characterize.main(["nokit", "--out", folder, "--work", folder]), 1)
+        self.assertIn("javot.characterize: nokit: no corner nokit", error.getvalue())
+
+    def test_no_corner_given_fails(self):
+        with contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit):
+            characterize.arguments([])
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@ import subprocess
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 from javot import characterize, liberty, logic, rules, verilog
 from javot.characterize import CharacterizeError, Copy
@@ -65,6 +66,57 @@ class BisectionTest(unittest.TestCase):
         copy, found = self.run_bisection(-characterize.BOUND * 1e-9 - 1e-12)
         with self.assertRaisesRegex(CharacterizeError, "still passes at the failing end"):
             characterize.bracket(found, copy)
+
+
+# CONSTRAINT COPIES OF A LATCH
+class LatchCopiesTest(unittest.TestCase):
+    """Every constraint copy of jv_dice_1, written by the characteriser and run on the stand-in latch."""
+
+    EXTRACTED = Path(__file__).resolve().parent / "cases" / "characterize_extracted"
+    CORNER = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
+
+    @classmethod
+    def setUpClass(cls):
+        entries = rules.library()
+        cls.copies = characterize.constraint_plan(["jv_inv_1", "jv_dice_1"], entries, 1)
+        order = characterize.ports(cls.EXTRACTED / "jv_dice_1.spice", "jv_dice_1")
+        netlist = cls.EXTRACTED / "jv_dice_1.spice"
+        header = lambda corner, cells, title: [f"* {title}", characterize.OPTIONS, f'.include "{netlist}"']
+        session = ["* constraint copies", ".control", 'set value_cmin = "2e-15"']
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(characterize, "header", header):
+            for number, at in enumerate(range(0, len(cls.copies), characterize.CONSTRAINT_COPIES), 1):
+                group = cls.copies[at:at + characterize.CONSTRAINT_COPIES]
+                lines, control = characterize.constraint_circuit(cls.CORNER, group, entries, {"jv_dice_1": order}, VDD, f"c{number}.cir")
+                (Path(folder) / f"c{number}.cir").write_text("\n".join(lines) + "\n")
+                session += control
+            (Path(folder) / "deck.sp").write_text("\n".join(session + ["quit", ".endc", ".end"]) + "\n")
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+        if done.returncode:
+            raise AssertionError(f"ngspice exited with {done.returncode}: {done.stderr[-400:]}")
+        cls.found = characterize.values(done.stdout)
+
+    def test_every_kind_edge_and_slew(self):
+        points = len(characterize.LATCH_SLEWS)
+        self.assertEqual(len(self.copies), 2 * 2 * points ** 2 + 2 * points)
+        self.assertEqual({copy.cell for copy in self.copies}, {"jv_dice_1"})
+        self.assertEqual({(copy.kind, copy.edge) for copy in self.copies},
+                         {(kind, edge) for kind in ("setup", "hold", "pulse") for edge in (0, 1)})
+
+    def test_each_copy_passes_and_fails_at_its_ends(self):
+        for copy in self.copies:
+            characterize.bracket(self.found, copy)
+
+    def test_limits_of_the_stand_in(self):
+        tables = characterize.latch_constraints(self.found, self.copies)["jv_dice_1"]
+        for edge in ("rise", "fall"):
+            setup, hold = tables["setup"][edge], tables["hold"][edge]
+            for related in range(len(characterize.LATCH_SLEWS)):
+                for slew in range(len(characterize.LATCH_SLEWS)):
+                    self.assertLess(abs(setup[related][slew]), 1.0, (edge, related, slew))
+                    self.assertGreater(setup[related][slew] + hold[related][slew], 0, (edge, related, slew))
+        self.assertLess(tables["pulse"][0], 0.5)
+        for related, pulse in enumerate(tables["pulse"]):
+            self.assertGreaterEqual(pulse, characterize.ramp(characterize.LATCH_SLEWS[related]))
 
 
 # BRACKET CHECK
