@@ -1,8 +1,6 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,7 +17,6 @@ STOP = 4.5                          # ns
 STEP = 5                            # ps; 20 ps moves the inverter skew by a point
 LIMIT = 10.0                        # %, the specification's bound, for the printed misses
 DECK = ROOT / "benches" / "balance.sp"
-NETLISTS = ROOT / "build" / "extracted"
 CROSS_CHECK = "jv_inv_1"
 
 
@@ -249,72 +246,25 @@ def report(text, entries, liberty_path=None):
     return lines
 
 
-# RUN
-def circuit(header, netlists, deck):
-    """Lines of one run: signoff's header and netlists, then the body of the committed deck."""
-    body = Path(deck).read_text().splitlines()
-    if not body or body[-1].strip().lower() != ".end":
-        raise BalanceError(f"{deck}: not a whole deck")
-    lines = [f"* FO4 balance, run by python3 -m benches.balance run", f'.include "{header}"']
-    lines += [f'.include "{path}"' for path in netlists]
-    return lines + [line for line in body[1:-1] if not line.startswith("*")] + [".end"]
-
-
-def netlists(given, cells):
-    """The netlist that signoff gives, and the extracted netlist of each cell that it lacks."""
-    found, paths = {}, []
-    for path in [Path(given)] + [NETLISTS / f"{cell}.spice" for cell in cells]:
-        if paths and path.stem in found:
-            continue
-        try:
-            text = path.read_text()
-        except OSError:
-            raise BalanceError(f"{path}: no netlist") from None
-        for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I):
-            found.setdefault(name, path)
-        paths.append(path)
-    if missing := [cell for cell in cells if cell not in found]:
-        raise BalanceError(f"no subcircuit {missing[0]} in {', '.join(str(path) for path in paths)}")
-    return [str(path) for path in paths]
-
-
-def run(folder, header, netlist):
-    """Run the deck in folder and return the figures' lines."""
-    folder = Path(folder)
-    cells = drawn(library())
-    lines = circuit(header, netlists(netlist, cells), DECK)
-    (folder / "balance.sp").write_text("\n".join(lines) + "\n")
-    # signoff runs a deck without a compatibility mode, in which ngspice takes minutes to set up the
-    # several thousand kit transistors of the chains; this mode takes seconds and gives the same figures.
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "balance.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "balance.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise BalanceError(f"ngspice exited with {done.returncode}; see {folder / 'balance.log'}")
-    return report(done.stdout, library(), corner_liberty())
-
-
 # COMMAND LINE
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BalanceError(f"{name} is not set")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches.balance")
     commands = parser.add_subparsers(dest="command", required=True)
     write = commands.add_parser("deck", help="write the bench deck")
     write.add_argument("out", nargs="?", default=DECK)
-    commands.add_parser("run", help="run the deck on signoff's header and netlist in $SIGNOFF_DIR and print the figures")
+    post = commands.add_parser("post", help="figures from the run's log in $SIGNOFF_DIR")
+    post.add_argument("--log", help="default: $SIGNOFF_DIR/run.log")
     options = parser.parse_args(argv)
     try:
         if options.command == "deck":
             Path(options.out).write_text(deck())
             return 0
-        lines = run(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-        print("\n".join(lines))
+        log = Path(options.log) if options.log else Path(os.environ.get("SIGNOFF_DIR", "")) / "run.log"
+        try:
+            text = log.read_text()
+        except OSError:
+            raise BalanceError(f"{log}: no run log") from None
+        print("\n".join(report(text, library(), corner_liberty())))
     except (BalanceError, RuleError, liberty.LibertyError, characterize.CharacterizeError, verilog.VerilogError) as error:
         print(f"benches.balance: {error}", file=sys.stderr)
         return 1

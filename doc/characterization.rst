@@ -129,9 +129,10 @@ Run time
 --------
 
 Until commit 60fb805 a corner's session held one table circuit for all logic arcs and one for the
-latch, and read the models by their ``.lib`` line. A rerun of that tt session alone on one core
-took 1090 s. The present session took 120 s at tt on one core (a run of the committed decks with a
-time stamp before each circuit, on a machine with one other job).
+latch, and read the models by their ``.lib`` line. In ``make test`` of a clean clone with
+``taskset -c 0,1`` both CI corners took 898 s at commit 60fb805 and 149 s at commit 622b5b3. A
+rerun of the old tt session alone on one core took 1090 s, and the present one 120 s (a run of
+the committed decks with a time stamp before each circuit, on a machine with one other job).
 
 =========================  =====================  ===================
 part of the tt session     commit 60fb805 (s)     now (s)

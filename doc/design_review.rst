@@ -177,5 +177,6 @@ two more cases.
      - serious
      - The central cells' deck holds jv_inv_1, jv_nand2_1 and jv_maj3_1 only. Balance rows of later
        cells go on a second deck at tt and ss without samples.
-     - The bench note gives a run's time and ``signoff/pending`` the bench's share of
-       ``signoff run`` on two cores.
+     - The second deck is written with the first cell that is not central. The central deck's
+       share of ``signoff run`` on two cores is 1237 s (the bench note), over the plan's 6 minutes
+       and open as ``plan:budget:balance``.

@@ -231,54 +231,8 @@ class LibertyTest(unittest.TestCase):
             balance.liberty_lookup(self.path.with_name("none.lib"), "jv_inv_1", self.SLEW_RISE, self.SLEW_FALL)
 
 
-# RUN
-class RunTest(unittest.TestCase):
-    """The run command on signoff's files: a stand-in header and the stand-in cells as the netlist."""
-
-    def setUp(self):
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        self.folder = Path(folder.name)
-        self.header = self.folder / "header.spice"
-        self.header.write_text("* stand-in header\n.param vdd=1.8\n")
-
-    def test_run_prints_each_cell_and_reads_in_the_fast_mode(self):
-        with mock.patch.dict(os.environ, {"SIGNOFF_CORNER": "tt"}):
-            lines = balance.run(self.folder, self.header, STANDINS)
-        for cell in balance.CELLS:
-            self.assertTrue(any(line.startswith(f"{cell}_skew_pct = ") for line in lines), cell)
-        self.assertEqual((self.folder / ".spiceinit").read_text().split("\n")[0], "set ngbehavior=hsa")
-        deck = (self.folder / "balance.sp").read_text().splitlines()
-        self.assertEqual(deck[1:3], [f'.include "{self.header}"', f'.include "{STANDINS}"'])
-        self.assertEqual(sum(line.startswith(".tran ") for line in deck), 1)
-        self.assertEqual(deck[-1], ".end")
-
-    def test_netlist_per_cell(self):
-        with mock.patch.object(balance, "NETLISTS", CASES / "characterize_extracted"):
-            self.assertEqual(balance.netlists(STANDINS, list(balance.CELLS)), [str(STANDINS)])
-            found = balance.netlists(CASES / "characterize_extracted" / "jv_inv_1.spice", ["jv_inv_1", "jv_nand2_1"])
-        self.assertEqual([Path(path).name for path in found], ["jv_inv_1.spice", "jv_nand2_1.spice"])
-
-    def test_missing_netlist_or_subcircuit_fails(self):
-        with mock.patch.object(balance, "NETLISTS", CASES / "characterize_extracted"):
-            with self.assertRaisesRegex(BalanceError, "no netlist"):
-                balance.netlists(self.folder / "none.spice", ["jv_inv_1"])
-            with self.assertRaisesRegex(BalanceError, "jv_maj3_1.spice: no netlist"):
-                balance.netlists(CASES / "characterize_extracted" / "jv_inv_1.spice", ["jv_inv_1", "jv_maj3_1"])
-            (self.folder / "jv_maj3_1.spice").write_text("* no subcircuit\n")
-        with mock.patch.object(balance, "NETLISTS", self.folder):
-            with self.assertRaisesRegex(BalanceError, "no subcircuit jv_maj3_1"):
-                balance.netlists(STANDINS.with_name("storage_netlist.spice"), ["jv_maj3_1"])
-
-    def test_cut_deck_fails(self):
-        cut = self.folder / "cut.sp"
-        cut.write_text("\n".join(balance.DECK.read_text().splitlines()[:-1]) + "\n")
-        with self.assertRaisesRegex(BalanceError, "not a whole deck"):
-            balance.circuit(self.header, [STANDINS], cut)
-
-
 # COMMAND LINE
-class CommandTest(unittest.TestCase):
+class PostTest(unittest.TestCase):
     def test_corner_liberty(self):
         with mock.patch.dict(os.environ, {"SIGNOFF_CORNER": "ss"}):
             self.assertEqual(balance.corner_liberty().name, "javot__ss_025C_1v80.lib")
@@ -291,11 +245,11 @@ class CommandTest(unittest.TestCase):
             with self.assertRaisesRegex(BalanceError, "nokit"):
                 balance.corner_liberty()
 
-    def test_unset_environment_fails(self):
-        with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder, "SIGNOFF_CORNER": "tt"}, clear=True):
+    def test_missing_log_fails(self):
+        with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder, "SIGNOFF_CORNER": "tt"}):
             with contextlib.redirect_stderr(io.StringIO()) as error:
-                self.assertEqual(balance.main(["run"]), 1)
-        self.assertIn("SIGNOFF_HEADER is not set", error.getvalue())
+                self.assertEqual(balance.main(["post"]), 1)
+        self.assertIn("no run log", error.getvalue())
 
 
 if __name__ == "__main__":
