@@ -11,7 +11,7 @@ VERILOG := $(CELLS:%=build/views/%.v)
 BLOCK := build/block
 BLOCK_LEF := tech/jv_7t.lef $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
-BENCHES := build/views/balance.sp
+BENCHES := build/views/balance.sp build/views/balance_others.sp build/views/ring.sp
 
 .PHONY: all gds lef extract liberty verilog benches block views check synth test study schematic-sweep clean
 .DELETE_ON_ERROR:
@@ -61,6 +61,12 @@ benches: $(BENCHES)
 
 build/views/balance.sp: benches/balance.py javot/logic.py cells/library.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | build/views
 	$(PYTHON) -m benches.balance deck $@
+
+build/views/balance_others.sp: benches/balance.py javot/logic.py cells/library.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | build/views
+	$(PYTHON) -m benches.balance deck --others $@
+
+build/views/ring.sp: benches/ring.py javot/logic.py cells/library.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | build/views
+	$(PYTHON) -m benches.ring deck $@
 
 # SHUTTLE BLOCK
 block: $(BLOCK)/shuttle.gds

@@ -8,7 +8,13 @@ module jv_shuttle (
   input  [3:0]  vote_first,
   input  [3:0]  vote_second,
   input  [3:0]  vote_third,
-  output [3:0]  voted
+  output [3:0]  voted,
+  input         ring_inv_enable,
+  input         ring_nand2_enable,
+  input         ring_maj3_enable,
+  output        ring_inv_out,
+  output        ring_nand2_out,
+  output        ring_maj3_out
 );
 
   wire [15:0] gate;
@@ -18,5 +24,8 @@ module jv_shuttle (
   jv_array array (.data(data), .gate(gate), .q(q));
 
   jv_vote vote (.first(vote_first), .second(vote_second), .third(vote_third), .voted(voted));
+
+  jv_rings rings (.inv_enable(ring_inv_enable), .nand2_enable(ring_nand2_enable), .maj3_enable(ring_maj3_enable),
+                  .inv_out(ring_inv_out), .nand2_out(ring_nand2_out), .maj3_out(ring_maj3_out));
 
 endmodule

@@ -9,10 +9,13 @@ judges the routed GDS (check ``routed``).
 Design
 ------
 
-The block holds the 4x4 latch array with its write decode, and a bitwise majority voter. Each of the
-16 jv_dice_1 latches takes the data line on D and its own gate line on GATE, and its Q is a block
-output. A gate line is high only when its row select, its column select and the write strobe are all
-high. The voter is plain RTL that ABC maps onto the library, and it brings jv_maj3_1 into the block.
+The block holds the 4x4 latch array with its write decode, a bitwise majority voter and the three
+ring oscillators of the ring bench. Each of the 16 jv_dice_1 latches takes the data line on D and its
+own gate line on GATE, and its Q is a block output. A gate line is high only when its row select, its
+column select and the write strobe are all high. The voter is plain RTL that ABC maps onto the
+library, and it brings jv_maj3_1 into the block. The rings (``block/rings.v``) are the bench's rings
+instantiated by hand with ``keep``, each with its own enable and its jv_buf_2 on the output, and they
+bring jv_buf_2 into the block.
 
 ================  =========  ============================================
 port              direction  function
@@ -26,10 +29,12 @@ port              direction  function
 ``vote_second``   input      second test word, 4 bits
 ``vote_third``    input      third test word, 4 bits
 ``voted[3:0]``    output     bitwise majority of the three words
+``ring_*_enable`` input      enable of the inv, nand2 or maj3 ring
+``ring_*_out``    output     buffered output of that ring
 ================  =========  ============================================
 
-The array's read multiplexer, the rings, the chains, the test latches and the tie cells are not in
-the block yet (``plan:block:shuttle``).
+The array's read multiplexer, the chains, the test latches and the tie cells are not in the block
+yet (``plan:block:shuttle``).
 
 Flow
 ----
@@ -61,16 +66,16 @@ build/block/shuttle.def`` and ``signoff run signoff/javot.toml --only routed``:
 =====================================  =====================================================
 item                                   value
 =====================================  =====================================================
-core                                   11 rows of 197 sites, 90.62 x 26.18 um
-instances                              16 jv_dice_1, 4 jv_maj3_1, 32 jv_inv_1,
-                                       28 jv_nand2_1, 39 jv_tap_1, 704 jv_fill_2, 40 jv_fill_1
-synthesis                              0.3 s (synth.log)
-floorplan, power grid, placement       under 0.1 s together (flow.log)
-routing                                14.1 s (flow.log)
-whole ``make block``                   15.8 s
+core                                   12 rows of 218 sites, 100.28 x 28.56 um
+instances                              16 jv_dice_1, 11 jv_maj3_1, 45 jv_inv_1, 37 jv_nand2_1,
+                                       3 jv_buf_2, 49 jv_tap_1, 837 jv_fill_2, 63 jv_fill_1
+synthesis                              0.7 s (synth.log)
+floorplan, power grid, placement       0.2 s together (flow.log)
+routing                                18.2 s (flow.log)
+whole ``make block``                   21.9 s
 taps, first and last rows              every 13.8 um from 13.8 um
 taps, inner rows                       every 27.6 um, from 27.6 um and 13.8 um in turn
-largest diffusion-to-tap distance      7.537 um (substrate), 7.468 um (nwell)
+largest diffusion-to-tap distance      10.739 um (substrate), 10.764 um (nwell)
 routed check                           KLayout and Magic DRC clean, LVS matches
 =====================================  =====================================================
 

@@ -81,14 +81,18 @@ First review
      - Seven ring stages plus a separate enable NAND make eight inversions, and the ring latches.
      - critical
      - The enable NAND is one of the seven stages.
-     - ``plan:bench:ring``.
+     - ``tests/test_ring.py`` counts an odd number of inversions in each ring and refuses a ring of
+       eight, and the ring bench in ``signoff run`` oscillates at tt and ss (the bench note).
    * - 9
      - A ring enabled from t = 0 can sit at its DC point, and failed crossings near the lowest
        supply void the figures sharing a deck.
      - serious
      - The enable rises after t = 0. The supply sweep is a bench of its own with windows scaled
        from the previous period.
-     - ``plan:bench:vmin``.
+     - Both benches raise the enable at 0.2 ns. ``benches.vmin`` is its own bench, and
+       ``tests/test_vmin.py`` fails a ring that does not swing at the top of the sweep, one that
+       still swings at the floor, and one that keeps moving past its longest window. The enable
+       held high from t = 0 itself is not run as a case.
    * - 10
      - In an inverting chain the width changes alternate in sign and cancel, so a 10 ps Liberty
        error moves the figure by 0.3 ps.
@@ -180,3 +184,21 @@ two more cases.
      - The second deck is written with the first cell that is not central. The central deck's
        share of ``signoff run`` on two cores is 1237 s (the bench note), over the plan's 6 minutes
        and open as ``plan:budget:balance``.
+   * - 3
+     - A linear sweep in 10 mV steps from 1.8 V down to where the rings die is about 150 runs per ring
+       and corner, 30 to 40 minutes per corner against the 5 minutes of the ring and supply benches.
+     - critical
+     - The sweep halves between 1.8 V and a floor checked to be dead, eight times to 6.6 mV, each run
+       with a window of 20 periods at its own supply.
+     - ``benches.vmin`` in ``signoff run``: about 20 runs per ring and corner (the bench note gives
+       the time on two cores), and ``tests/test_vmin.py`` on a model ring whose lowest supply is
+       known.
+   * - 4
+     - The lookup takes jv_maj3_1's default arc, which holds the slowest side state, so the maj3
+       ring's lap reads 16% long.
+     - serious
+     - Each stage takes the ``when`` arc of the side state it ties, and the lookup fails where none
+       matches.
+     - ``tests/test_liberty.py`` and ``tests/test_ring.py`` on a library whose default and ``when``
+       arcs differ; the maj3 ring's period is within 2.2% (tt) and 1.7% (ss) of its Liberty sum in
+       the ring bench.

@@ -189,6 +189,8 @@ That gives 9 sites, one more than the kit's maj3_1, in 9.85 um\ :sup:`2` against
 cell          fold                                                   sites  kit cell       sites
 ============  =====================================================  =====  =============  =====
 jv_inv_1      p 2 x 0.6 um (VPWR, Y, VPWR), n 1 x 0.42 um            3      inv_1          3
+jv_buf_2      input stage as jv_inv_1; output p 3 x 0.8 um, n 2 x       7      buf_2          4
+              0.42 um under the last two gates
 jv_nand2_1    p 0.75 um each, one finger; n 0.42 um series stack     3      nand2_1        3
 jv_maj3_1     p 0.875 um, n 0.42 um, one finger each; inverter       9      maj3_1         8
               p 0.84 um and n 0.42 um in its own strip
@@ -197,6 +199,15 @@ jv_tap_1      substrate tie and well tie in one 0.17 um column       1      tapv
 jv_fill_1     rails and nwell only                                   1      fill_1         1
 jv_fill_2     rails and nwell only                                   2      fill_2         2
 ============  =====================================================  =====  =============  =====
+
+jv_buf_2 is two inverters, each balanced as jv_inv_1 is: an input stage of jv_inv_1's devices and an
+output stage of twice its widths, 0.84 um of nfet and 2.4 um of pfet. One n finger of 0.42 um is all
+the row's n region holds, and a p finger over the gate contact row is at most 0.875 um, so the output
+stage takes two n fingers and three p fingers of 0.8 um. Its n fingers sit under the last two p gates,
+so that each X node of the p strip has an X node of the n strip under it; the first p gate carries the
+b contact and a poly bar to the other two. The kit's buf_2 reaches the same drive with 0.65 um nfets
+and 1.0 um pfets in its taller row and a smaller input stage (0.42 um n, 0.64 um p), and is 4 sites.
+jv_buf_2 is 7 sites, 7.66 um\ :sup:`2` against the kit's 5.00 um\ :sup:`2`, 53% more area.
 
 jv_inv_1, jv_nand2_1, jv_tap_1 and the fillers are no wider than the kit's cell of the same
 function, and each is 12.5% smaller in area because the row is lower. jv_maj3_1 is one site wider

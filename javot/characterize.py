@@ -10,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 from . import ROOT, liberty, logic, storage
+from .spice import SpiceError, ports, values
 from .rules import RuleError, library, load
 
 SLEWS = (0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5)  # ns, 20% to 80%
@@ -45,11 +46,9 @@ POWER_PORTS = ("VPWR", "VPB")
 GROUND_PORTS = ("VGND", "VNB")
 CORNERS = ROOT / "signoff" / "javot.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
-_VALUE = re.compile(r"^\s*([a-z_][\w()]*)\s*=\s*(\S+)")
-_FAILED = re.compile(r"failed|error|aborted|too small|too many|singular|no convergence|not found", re.I)
 
 
-class CharacterizeError(Exception):
+class CharacterizeError(SpiceError):
     pass
 
 
@@ -71,19 +70,7 @@ def library_name(corner):
     return f"javot__{corner['process']}_{temperature}_{volts}"
 
 
-# NETLISTS
-def ports(path, name):
-    """The port list of .subckt name in an extracted netlist."""
-    try:
-        text = Path(path).read_text()
-    except OSError:
-        raise CharacterizeError(f"{path}: no extracted netlist; run signoff extract first") from None
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise CharacterizeError(f"{path}: no .subckt {name}")
-    return match[1].split()
-
-
+# COPIES
 @dataclasses.dataclass
 class Copy:
     """One instance of a cell in the deck, with its own supply, input source and load."""
@@ -408,39 +395,41 @@ def decks(corner, cells, entries, folder):
     if "jv_inv_1" not in orders:
         orders["jv_inv_1"] = ports(EXTRACTED / "jv_inv_1.spice", "jv_inv_1")
 
-    # PROBE CIRCUIT
-    probe = header(corner, sorted(set(cells) | {"jv_inv_1"}), f"javot probe at {corner['name']}")
-    control = []
+    # PROBE CIRCUITS
+    # The lightest load comes from one jv_inv_1 input in a circuit of its own, and each cell's heaviest load
+    # from a circuit of that cell's probe copies, so that adding a cell moves no other cell's tables.
+    circuits = {}
     reference = Copy(len(probes) + len(tables) + len(leaks), "jv_inv_1", arc=logic.arcs(inverter)[0], slew=CAPACITANCE_POINT[0])
-    for copy in probes + [reference]:
-        side = dict(copy.arc.side)
-        load = {copy.arc.output: f"{copy.probe}p" if copy.probe else "2f"}
-        lines = instance(copy, entries[copy.cell], orders[copy.cell], side, copy.arc.related, load, vdd)
-        probe += lines + [source(copy, SLEWS[copy.slew], vdd)]
-    probe += meters(reference, supply=False, charges=True) + [".end"]
-    control += ["source probe.cir", f"tran 10p {END:.6g}n"]
-    control += measures(reference, reference.arc, vdd, energy=False, charges=True)
-    control.append(f"let cmin = abs({reference.tag}_v1 - {reference.tag}_u1) * {METER:g} / {vdd}")
+    lines = header(corner, ["jv_inv_1"], f"javot input probe at {corner['name']}")
+    lines += instance(reference, inverter, orders["jv_inv_1"], dict(reference.arc.side), reference.arc.related,
+                      {reference.arc.output: "2f"}, vdd)
+    lines += [source(reference, SLEWS[reference.slew], vdd), *meters(reference, supply=False, charges=True), ".end"]
+    control = ["source probe.cir", f"tran 10p {END:.6g}n", *measures(reference, reference.arc, vdd, energy=False, charges=True),
+               f"let cmin = abs({reference.tag}_v1 - {reference.tag}_u1) * {METER:g} / {vdd}", 'echo "probe_cmin = $&cmin"',
+               'set value_cmin = "$&cmin"', "destroy all", "remcirc"]
+    circuits["probe.cir"] = (lines, control)
     for name in cells:
-        pairs = [probes[at:at + 2] for at in range(0, len(probes), 2) if probes[at].cell == name]
+        own = [copy for copy in probes if copy.cell == name]
+        lines = header(corner, [name], f"javot {name} probe at {corner['name']}")
+        for copy in own:
+            load = {copy.arc.output: f"{copy.probe}p"}
+            lines += instance(copy, entries[name], orders[name], dict(copy.arc.side), copy.arc.related, load, vdd)
+            lines.append(source(copy, SLEWS[copy.slew], vdd))
+        control = [f"source probe_{name}.cir", f"tran 10p {END:.6g}n"]
         estimates = []
-        for light, heavy in pairs:
+        for light, heavy in (own[at:at + 2] for at in range(0, len(own), 2)):
             control += measures(light, light.arc, vdd, energy=False) + measures(heavy, heavy.arc, vdd, energy=False)
             for window in (1, 2):
                 slope = f"({heavy.tag}_s{window} - {light.tag}_s{window})"
                 estimates.append(f"{heavy.probe}e-12 + ({MAX_TRANSITION}e-9 - {heavy.tag}_s{window}) * {heavy.probe - light.probe:.6g}e-12 / {slope}")
         control += smallest(f"cmax_{name}", estimates)
-    control.append('echo "probe_cmin = $&cmin"')
-    control += [f'echo "probe_cmax_{name} = $&cmax_{name}"' for name in cells]
-    control.append('set value_cmin = "$&cmin"')
-    control += [f'set value_{name} = "$&cmax_{name}"' for name in cells]
-    control += ["destroy all", "remcirc"]
+        control += [f'echo "probe_cmax_{name} = $&cmax_{name}"', f'set value_{name} = "$&cmax_{name}"', "destroy all", "remcirc"]
+        circuits[f"probe_{name}.cir"] = (lines + [".end"], control)
 
     # TABLE CIRCUITS
     # Each arc is a circuit of its own, with one instance for each load, and each slew is a transient that
     # alters the instances' inputs. A transient's cost grows faster than its copies, because each copy's edges
     # add time points that every other copy is solved at, so small circuits run the tables several times faster.
-    circuits = {}
     for number, copies in enumerate(shared(tables), 1):
         file = f"table{number}.cir"
         circuits[file] = table_circuit(corner, copies, entries, orders, vdd, file)
@@ -456,7 +445,7 @@ def decks(corner, cells, entries, folder):
         circuits[file] = constraint_circuit(corner, limits[at:at + CONSTRAINT_COPIES], entries, orders, vdd, file)
 
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "probe.cir").write_text("\n".join(probe) + "\n")
+    control = []
     for file, (lines, commands) in circuits.items():
         (folder / file).write_text("\n".join(lines) + "\n")
         control += commands
@@ -467,22 +456,6 @@ def decks(corner, cells, entries, folder):
 
 
 # RESULTS
-def values(text):
-    """{name: value} of the 'name = number' lines of an ngspice log; fails on any failed measure or error."""
-    bad = [line.strip() for line in text.splitlines() if _FAILED.search(line) and "warning" not in line.lower()]
-    if bad:
-        raise CharacterizeError(f"ngspice: {bad[0][:160]}" + (f" and {len(bad) - 1} more" if len(bad) > 1 else ""))
-    found = {}
-    for line in text.splitlines():
-        match = _VALUE.match(line.lower())
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                found[match[1]] = math.nan
-    return found
-
-
 def need(found, name):
     if name not in found or not math.isfinite(found[name]):
         raise CharacterizeError(f"ngspice printed no {name}")
@@ -806,7 +779,7 @@ def main(argv=None):
         for corner, job in jobs.items():
             try:
                 print(f"javot.characterize: wrote {job.result()}")
-            except (CharacterizeError, RuleError, liberty.LibertyError, logic.FunctionError) as error:
+            except (SpiceError, RuleError, liberty.LibertyError, logic.FunctionError) as error:
                 print(f"javot.characterize: {corner}: {error}", file=sys.stderr)
                 failed = True
     return 1 if failed else 0

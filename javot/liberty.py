@@ -1,3 +1,4 @@
+import bisect
 import re
 from pathlib import Path
 
@@ -329,3 +330,54 @@ def values_of(group):
         raise LibertyError(f"table {group.kind} has no readable index or values") from None
     check_table(group.kind, first, second, rows)
     return first, second, rows
+
+
+# LOOKUP
+def lookup(index_1, index_2, rows, first, second):
+    """Bilinear interpolation of a table, extrapolated linearly past its edges, as STA does."""
+    def bracket(index, value):
+        at = min(max(bisect.bisect_right(index, value) - 1, 0), len(index) - 2)
+        return at, (value - index[at]) / (index[at + 1] - index[at])
+
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise LibertyError("a table needs two points on each axis")
+    row, x = bracket(index_1, first)
+    column, y = bracket(index_2, second)
+    low = rows[row][column] + (rows[row][column + 1] - rows[row][column]) * y
+    high = rows[row + 1][column] + (rows[row + 1][column + 1] - rows[row + 1][column]) * y
+    return low + (high - low) * x
+
+
+def levels(condition):
+    """{pin: level} of a when condition such as 'B&!C'."""
+    found = {}
+    for term in condition.split("&"):
+        term = term.strip()
+        pin = term.lstrip("!").strip()
+        if not re.fullmatch(r"[A-Za-z_]\w*", pin) or pin in found:
+            raise LibertyError(f"when {condition!r} is not a conjunction of pins")
+        found[pin] = 0 if term.startswith("!") else 1
+    return found
+
+
+def arc(cell, output, related, side=()):
+    """The combinational timing group of cell from related to output with the other inputs at side.
+
+    Where a pin has arcs with when conditions, the one whose condition is the side state is taken and
+    never the default arc, which holds the slowest state; where it has one arc only, that arc."""
+    pins = {pin.name: pin for pin in cell.all("pin")}
+    if output not in pins:
+        raise LibertyError(f"{cell.name}: no pin {output}")
+    groups = [timing for timing in pins[output].all("timing")
+              if timing.get("related_pin") == related and timing.get("timing_type", "combinational") == "combinational"]
+    conditioned = [timing for timing in groups if timing.get("when")]
+    if not conditioned:
+        if len(groups) != 1:
+            raise LibertyError(f"{cell.name}: {len(groups)} arcs from {related} to {output}")
+        return groups[0]
+    wanted = dict(side)
+    found = [timing for timing in conditioned if levels(timing.get("when")) == wanted]
+    if len(found) != 1:
+        state = logic.condition(tuple(side)) or "no side state"
+        raise LibertyError(f"{cell.name}: {len(found)} arcs from {related} to {output} when {state}")
+    return found[0]

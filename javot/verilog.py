@@ -1,5 +1,4 @@
 import argparse
-import bisect
 import sys
 from pathlib import Path
 
@@ -17,21 +16,6 @@ class VerilogError(Exception):
     pass
 
 
-def lookup(index_1, index_2, rows, first, second):
-    """Bilinear interpolation of a table, extrapolated linearly past its edges, as STA does."""
-    def bracket(index, value):
-        at = min(max(bisect.bisect_right(index, value) - 1, 0), len(index) - 2)
-        return at, (value - index[at]) / (index[at + 1] - index[at])
-
-    if len(index_1) < 2 or len(index_2) < 2:
-        raise VerilogError("a table needs two points on each axis")
-    row, x = bracket(index_1, first)
-    column, y = bracket(index_2, second)
-    low = rows[row][column] + (rows[row][column + 1] - rows[row][column]) * y
-    high = rows[row + 1][column] + (rows[row + 1][column + 1] - rows[row + 1][column]) * y
-    return low + (high - low) * x
-
-
 def fo4_point(pin, timing, group):
     """(input slew, load) of a driver of the same cell into four copies: the slew settles to the cell's own output transition."""
     try:
@@ -43,7 +27,7 @@ def fo4_point(pin, timing, group):
         raise VerilogError(f"{group.name}: an arc from {pin.name} has no transition tables")
     slew = tables["rise_transition"][0][0]
     for _ in range(SETTLING):
-        slew = sum(lookup(*tables[kind], slew, load) for kind in ("rise_transition", "fall_transition")) / 2
+        slew = sum(liberty.lookup(*tables[kind], slew, load) for kind in ("rise_transition", "fall_transition")) / 2
     return slew, load, tables
 
 
@@ -79,7 +63,7 @@ def model(entry, group):
             if related not in pins:
                 raise VerilogError(f"{name}: an arc of {output} names no input pin")
             slew, load, tables = fo4_point(pins[related], timing, group)
-            rise, fall = (lookup(*tables[kind], slew, load) for kind in ("cell_rise", "cell_fall"))
+            rise, fall = (liberty.lookup(*tables[kind], slew, load) for kind in ("cell_rise", "cell_fall"))
             condition = timing.get("when")
             head = f"if ({expression(condition)}) " if condition else ("ifnone " if _conditional(pins[output], related) else "")
             if timing.get("timing_type") == "rising_edge":

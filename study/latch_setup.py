@@ -4,7 +4,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from javot import ROOT, characterize, liberty
+from javot import ROOT, characterize, liberty, spice
 
 MARGIN = 0.015                      # ns either side of the stated setup
 EDGE = 3.0                          # ns, GATE's falling edge
@@ -42,7 +42,7 @@ def main(argv=None):
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / "setup.sp").write_text("\n".join(deck(corner, slew, setup)) + "\n")
         done = subprocess.run(["ngspice", "-b", "setup.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    found = characterize.values(done.stdout)
+    found = spice.values(done.stdout)
     high = 0.5 * corner["vdd"]
     plus, minus = (characterize.need(found, f"q_{name}") > high for name in ("plus", "minus"))
     print(f"stated_setup_ns = {setup:.4g}")

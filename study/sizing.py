@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from benches import balance
-from javot import ROOT, characterize, liberty, logic, verilog
+from javot import ROOT, characterize, liberty, logic, spice
 from javot.rules import library, load
 
 WIDTHS = (0.42, 0.5, 0.6, 0.7, 0.8, 0.875)  # um, each of the two pfet fingers; 0.875 is the widest over a gate contact
@@ -107,7 +107,7 @@ def ring_measures(prefix):
 def header(corner, title):
     try:
         models = characterize.models({"process": corner})
-    except characterize.CharacterizeError as error:
+    except spice.SpiceError as error:
         raise StudyError(str(error)) from None
     return [f"* {title}", *models, f".temp {TEMPERATURE}", f".param vdd={VDD}", ".option klu", "vsupply vdd 0 {vdd}"]
 
@@ -137,7 +137,7 @@ def session(corner, netlists, kit):
         body, meas = balance.body(cells, entries, probes=True)
         chains += body
         measures += meas
-        kit_ports = {cell: characterize.ports(kit[balance.KIT[cell]], balance.KIT[cell]) for cell in balance.CELLS}
+        kit_ports = {cell: spice.ports(kit[balance.KIT[cell]], balance.KIT[cell]) for cell in balance.CELLS}
         body, meas = balance.body(balance.CELLS, entries, names=balance.KIT, ports=kit_ports, probes=True, prefix="kit_")
         chains += body
         measures += meas
@@ -156,18 +156,18 @@ def simulate(corner, files):
     log = run(["ngspice", "-b", "session.sp"], cwd=folder)
     (folder / "session.log").write_text(log)
     try:
-        return characterize.values(log)
-    except characterize.CharacterizeError as error:
+        return spice.values(log)
+    except spice.SpiceError as error:
         raise StudyError(f"{corner}: {error}") from None
 
 
 def logged(corner):
     path = WORK / corner / "session.log"
     try:
-        return characterize.values(path.read_text())
+        return spice.values(path.read_text())
     except OSError:
         raise StudyError(f"{path}: no session log; run the study first") from None
-    except characterize.CharacterizeError as error:
+    except spice.SpiceError as error:
         raise StudyError(f"{corner}: {error}") from None
 
 
@@ -234,7 +234,7 @@ def slew_skews(path, cells, entries):
             load = balance.FANOUT * capacitance
             values = []
             for slew in slews:
-                rise, fall = (verilog.lookup(*tables[kind], slew, load) for kind in ("cell_rise", "cell_fall"))
+                rise, fall = (liberty.lookup(*tables[kind], slew, load) for kind in ("cell_rise", "cell_fall"))
                 values.append(100 * (rise - fall) / ((rise + fall) / 2))
             found[(cell, label)] = (slews, values)
     return found
@@ -466,7 +466,7 @@ def main(argv=None):
                 rows.append([balance.KIT[cell], *(f"{value:.1f}" for value in kit_figures), f"{kit_area(balance.KIT[cell]):.2f}"])
             kit_rows[corner] = rows
         Path(options.out).write_text(document(results, slews, kit_rows))
-    except (StudyError, balance.BalanceError, characterize.CharacterizeError, liberty.LibertyError, OSError) as error:
+    except (StudyError, balance.BalanceError, spice.SpiceError, liberty.LibertyError, OSError) as error:
         print(f"study.sizing: {error}", file=sys.stderr)
         return 1
     print(f"study.sizing: wrote {options.out}")

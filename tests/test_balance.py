@@ -11,7 +11,7 @@ from unittest import mock
 
 from benches import balance
 from benches.balance import BalanceError
-from javot import liberty, rules
+from javot import liberty, rules, spice
 from tests.cases import liberty_cells
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -231,6 +231,24 @@ class LibertyTest(unittest.TestCase):
             balance.liberty_lookup(self.path.with_name("none.lib"), "jv_inv_1", self.SLEW_RISE, self.SLEW_FALL)
 
 
+# SECOND DECK
+class OthersTest(unittest.TestCase):
+    def test_second_deck_holds_the_other_cells_only(self):
+        deck = balance.deck(cells=balance.OTHERS)
+        self.assertIn("--others", deck.splitlines()[1])
+        for cell in balance.CELLS:
+            self.assertNotIn(f" {cell}\n", deck)
+        self.assertIn(" jv_buf_2\n", deck)
+        self.assertEqual(set(balance.CELLS) & set(balance.OTHERS), set())
+
+    def test_post_of_the_second_deck(self):
+        found = delays({"buf_2_a": (101.0, 99.0)})
+        lines = balance.report(run_log(found), entries("jv_buf_2"), None, balance.OTHERS)
+        self.assertIn("jv_buf_2_skew_pct = 2.000", lines)
+        with self.assertRaisesRegex(BalanceError, "no buf_2_a_tplh"):
+            balance.report(run_log(delays({"inv_1_a": (101.0, 99.0)})), entries("jv_buf_2"), None, balance.OTHERS)
+
+
 # COMMAND LINE
 class PostTest(unittest.TestCase):
     def test_corner_liberty(self):
@@ -249,6 +267,7 @@ class PostTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder, "SIGNOFF_CORNER": "tt"}):
             with contextlib.redirect_stderr(io.StringIO()) as error:
                 self.assertEqual(balance.main(["post"]), 1)
+                self.assertEqual(balance.main(["post", "--others"]), 1)
         self.assertIn("no run log", error.getvalue())
 
 

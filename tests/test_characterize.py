@@ -9,7 +9,7 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
-from javot import ROOT, characterize, liberty, logic, rules
+from javot import ROOT, characterize, liberty, logic, rules, spice
 from javot.characterize import CharacterizeError, Copy
 from tests.cases import liberty_cells
 
@@ -51,12 +51,12 @@ class MeasurementTest(unittest.TestCase):
     def measure(self, name, sense):
         """{edge: (delay, transition, energy)} of one copy of the ideal buffer name."""
         copy = Copy(0, name, arc=arc(sense), slew=0)
-        lines = characterize.instance(copy, BUFFER, characterize.ports(BUFFERS, name), {}, "A", {"Y": f"{self.LOAD}p"}, VDD)
+        lines = characterize.instance(copy, BUFFER, spice.ports(BUFFERS, name), {}, "A", {"Y": f"{self.LOAD}p"}, VDD)
         deck = [f"* {name}", characterize.OPTIONS, f'.include "{BUFFERS}"', *lines, *characterize.meters(copy),
                 characterize.source(copy, characterize.SLEWS[0], VDD), ".control",
                 f"tran 10p {characterize.END:.6g}n", *characterize.measures(copy, copy.arc, VDD), "quit", ".endc", ".end"]
         with tempfile.TemporaryDirectory() as folder:
-            found = characterize.values(simulate(folder, deck))
+            found = spice.values(simulate(folder, deck))
         edges = characterize.edges(copy.arc)
         return edges, {edge: characterize.figures(found, copy, window, edge, self.LOAD, VDD) for window, edge in enumerate(edges, 1)}
 
@@ -184,7 +184,7 @@ class LogTest(unittest.TestCase):
         self.copy = Copy(0, "jv_inv_1", arc=arc("negative_unate"), slew=0, load=0)
 
     def test_good_log(self):
-        found = characterize.values(self.text)
+        found = spice.values(self.text)
         self.assertEqual(found["k0_s2"], 9.3e-11)
         self.assertEqual(found["probe_cmax_jv_inv_1"], 1.78408e-13)
         self.assertEqual(found["i(vs1)"], -1.83069e-12)
@@ -195,22 +195,22 @@ class LogTest(unittest.TestCase):
     def test_failed_measure(self):
         line = " meas tran k0_t2 when v(o0_y)=0.9 rise=1 failed!"
         text = self.text.replace("k0_t2               =  1.258500e-08", line)
-        with self.assertRaisesRegex(CharacterizeError, "k0_t2"):
-            characterize.values(text)
+        with self.assertRaisesRegex(spice.SpiceError, "k0_t2"):
+            spice.values(text)
 
     def test_error_line(self):
-        with self.assertRaisesRegex(CharacterizeError, "no such vector"):
-            characterize.values(self.text + "Error: no such vector i(vs7)\n")
+        with self.assertRaisesRegex(spice.SpiceError, "no such vector"):
+            spice.values(self.text + "Error: no such vector i(vs7)\n")
 
     def test_truncated_log(self):
-        found = characterize.values(self.text[:self.text.index("k0_t2")])
+        found = spice.values(self.text[:self.text.index("k0_t2")])
         characterize.figures(found, self.copy, 1, "fall", 0.002, VDD)
         with self.assertRaisesRegex(CharacterizeError, "k0_t2"):
             characterize.figures(found, self.copy, 2, "rise", 0.002, VDD)
 
     def test_non_numeric_value(self):
         for word in ("1.2.3e-9", "nan", "inf"):
-            found = characterize.values(self.text.replace("1.258500e-08", word))
+            found = spice.values(self.text.replace("1.258500e-08", word))
             with self.assertRaisesRegex(CharacterizeError, "k0_t2"):
                 characterize.figures(found, self.copy, 2, "rise", 0.002, VDD)
 
@@ -218,21 +218,21 @@ class LogTest(unittest.TestCase):
 # NETLISTS
 class NetlistTest(unittest.TestCase):
     def test_ports_in_netlist_order(self):
-        self.assertEqual(characterize.ports(BUFFERS, "rc_buffer"), ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+        self.assertEqual(spice.ports(BUFFERS, "rc_buffer"), ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
 
     def test_missing_netlist(self):
-        with self.assertRaisesRegex(CharacterizeError, "no extracted netlist"):
-            characterize.ports(CASES / "characterize_none.spice", "rc_buffer")
+        with self.assertRaisesRegex(spice.SpiceError, "no extracted netlist"):
+            spice.ports(CASES / "characterize_none.spice", "rc_buffer")
 
     def test_no_such_subckt(self):
-        with self.assertRaisesRegex(CharacterizeError, "no .subckt rc_buff"):
-            characterize.ports(BUFFERS, "rc_buff")
+        with self.assertRaisesRegex(spice.SpiceError, "no .subckt rc_buff"):
+            spice.ports(BUFFERS, "rc_buff")
 
     def test_decks_without_extracted_netlist(self):
         corner = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
         with tempfile.TemporaryDirectory() as folder, mock.patch.object(characterize, "EXTRACTED", Path(folder) / "extracted"):
             (Path(folder) / "extracted").mkdir()
-            with self.assertRaisesRegex(CharacterizeError, "jv_inv_1.spice: no extracted netlist"):
+            with self.assertRaisesRegex(spice.SpiceError, "jv_inv_1.spice: no extracted netlist"):
                 characterize.decks(corner, ["jv_inv_1"], rules.library(), Path(folder) / "work")
             self.assertFalse((Path(folder) / "work").exists())
 
@@ -316,8 +316,8 @@ class ModelSectionTest(unittest.TestCase):
                   ".control", "op", "print i(vd)", "quit", ".endc", ".end"]
         models = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
         with tempfile.TemporaryDirectory() as folder:
-            by_lib = characterize.values(simulate(folder, ["* lib line", f'.lib "{models}" tt', *device]))
-            written = characterize.values(simulate(folder, ["* written out", *characterize.models(corner), *device]))
+            by_lib = spice.values(simulate(folder, ["* lib line", f'.lib "{models}" tt', *device]))
+            written = spice.values(simulate(folder, ["* written out", *characterize.models(corner), *device]))
         self.assertLess(by_lib["i(vd)"], -1e-5)
         self.assertEqual(written["i(vd)"], by_lib["i(vd)"])
 
@@ -406,6 +406,14 @@ class DecksTest(unittest.TestCase):
                 altered = next(line for line in alters if line.startswith(f"alter @vi{copy.net}[pwl]"))
                 self.assertEqual(altered, characterize.inputs(copy, VDD))
 
+    def test_each_cell_probed_in_its_own_circuit(self):
+        for name in ("jv_inv_1", "jv_nand2_1"):
+            text = (self.folder / f"probe_{name}.cir").read_text()
+            cells = {line.split()[-1] for line in text.splitlines() if line.startswith("x")}
+            self.assertEqual(cells, {name})
+        reference = (self.folder / "probe.cir").read_text()
+        self.assertEqual([line.split()[-1] for line in reference.splitlines() if line.startswith("x")], ["jv_inv_1"])
+
     def test_each_copy_prints_its_own_load(self):
         for copy in self.tables:
             self.assertIn(f"let load_{copy.tag} = @c{copy.net}_y[capacitance]", self.session)
@@ -439,14 +447,16 @@ class DecksTest(unittest.TestCase):
             for window in (1, 2):
                 light, heavy = PROBE_TRANSITIONS[(copy.cell, copy.arc.related, window)]
                 values[f"{copy.tag}_s{window}"] = light if copy.probe == characterize.PROBE_LOADS[0] else heavy
-        lines = self.session.splitlines()
-        start = next(at for at, line in enumerate(lines) if line.startswith("let cmax_"))
-        stop = lines.index('echo "probe_cmin = $&cmin"')
-        block = [line for line in lines[start:stop] if not line.startswith("meas ")]
+        block, inside = [], False
+        for line in self.session.splitlines():
+            inside = inside or line.startswith("let cmax_")
+            if inside and not line.startswith("meas "):
+                block.append(line)
+            inside = inside and not line.startswith('echo "probe_cmax_')
         deck = ["* cmax from probe transitions", ".control", *(f"let {name} = {value}e-9" for name, value in values.items()),
-                *block, *(line for line in lines if line.startswith('echo "probe_cmax_')), "quit", ".endc", ".end"]
+                *block, "quit", ".endc", ".end"]
         with tempfile.TemporaryDirectory() as folder:
-            found = characterize.values(simulate(folder, deck))
+            found = spice.values(simulate(folder, deck))
         self.assertAlmostEqual(found["probe_cmax_jv_inv_1"], 0.26e-12, delta=1e-17)
         self.assertAlmostEqual(found["probe_cmax_jv_nand2_1"], (0.2 - 0.1 / 6) * 1e-12, delta=1e-17)
 
@@ -483,13 +493,13 @@ class SharedInstanceTest(unittest.TestCase):
         header = lambda corner, cells, title: [f"* {title}", characterize.OPTIONS, f'.include "{BUFFERS}"']
         with mock.patch.object(characterize, "header", header):
             lines, control = characterize.table_circuit(self.CORNER, copies, {"rc_buffer": self.ENTRY},
-                                                        {"rc_buffer": characterize.ports(BUFFERS, "rc_buffer")}, VDD, "table1.cir")
+                                                        {"rc_buffer": spice.ports(BUFFERS, "rc_buffer")}, VDD, "table1.cir")
         control = edit(control) if edit else control
         session = ["* shared instances", ".control", f'set value_cmin = "{self.CMIN}"', f'set value_rc_buffer = "{self.CMAX}"',
                    *control, "quit", ".endc", ".end"]
         with tempfile.TemporaryDirectory() as folder:
             (Path(folder) / "table1.cir").write_text("\n".join(lines) + "\n")
-            found = characterize.values(simulate(folder, session))
+            found = spice.values(simulate(folder, session))
         found |= {"probe_cmin": self.CMIN, "probe_cmax_rc_buffer": self.CMAX}
         return characterize.collect(found, self.CORNER, ["rc_buffer"], {"rc_buffer": self.ENTRY}, copies, [])["rc_buffer"]
 
@@ -546,7 +556,7 @@ class SmallestTest(unittest.TestCase):
             deck = ["* least candidate", ".control", *characterize.smallest("least", candidates),
                     'echo "least = $&least"', "quit", ".endc", ".end"]
             with tempfile.TemporaryDirectory() as folder:
-                found = characterize.values(simulate(folder, deck))
+                found = spice.values(simulate(folder, deck))
             self.assertEqual(found["least"], 1.25e-13, candidates)
 
     def test_no_candidate_fails(self):

@@ -4,7 +4,7 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
-from javot import characterize, liberty, logic, rules, verilog
+from javot import characterize, liberty, logic, rules, spice, verilog
 from javot.characterize import CharacterizeError, Copy
 from tests.cases import liberty_cells as cells
 
@@ -35,7 +35,7 @@ class BisectionTest(unittest.TestCase):
         deck = ["* bisection of a threshold", f".param t3={characterize.bounds(copy)[0]:.6g}",
                 f"b3 o3_q 0 v={{t3 > {threshold:.6g} ? {VDD} : 0}}", "r3 o3_q 0 1k", ".control",
                 *characterize.bisection([copy], VDD), "quit", ".endc", ".end"]
-        return copy, characterize.values(simulate(deck))
+        return copy, spice.values(simulate(deck))
 
     def test_limit_within_one_halving_above_threshold(self):
         for threshold in (0.37e-9, -0.81e-9):
@@ -51,7 +51,7 @@ class BisectionTest(unittest.TestCase):
         deck = ["* hold against a glitch", f".param t4={characterize.bounds(copy)[0]:.6g}",
                 f"b4 o4_q 0 v={{t4 > {threshold:.6g} ? 0 : {VDD}}} * (time < 4n ? 1 : 0)", "r4 o4_q 0 1k", ".control",
                 *characterize.bisection([copy], VDD), "quit", ".endc", ".end"]
-        found = characterize.values(simulate(deck))
+        found = spice.values(simulate(deck))
         characterize.bracket(found, copy)
         limit = found[f"{copy.tag}_limit"] * 1e9
         self.assertGreaterEqual(limit, threshold * 1e9)
@@ -79,7 +79,7 @@ class LatchCopiesTest(unittest.TestCase):
     def setUpClass(cls):
         entries = rules.library()
         cls.copies = characterize.constraint_plan(["jv_inv_1", "jv_dice_1"], entries, 1)
-        order = characterize.ports(cls.EXTRACTED / "jv_dice_1.spice", "jv_dice_1")
+        order = spice.ports(cls.EXTRACTED / "jv_dice_1.spice", "jv_dice_1")
         netlist = cls.EXTRACTED / "jv_dice_1.spice"
         header = lambda corner, cells, title: [f"* {title}", characterize.OPTIONS, f'.include "{netlist}"']
         session = ["* constraint copies", ".control", 'set value_cmin = "2e-15"']
@@ -93,7 +93,7 @@ class LatchCopiesTest(unittest.TestCase):
             done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
         if done.returncode:
             raise AssertionError(f"ngspice exited with {done.returncode}: {done.stderr[-400:]}")
-        cls.found = characterize.values(done.stdout)
+        cls.found = spice.values(done.stdout)
 
     def test_every_kind_edge_and_slew(self):
         points = len(characterize.LATCH_SLEWS)
@@ -142,8 +142,8 @@ class BracketTest(unittest.TestCase):
 
     def test_failed_measure_fails(self):
         text = SESSION.read_text() + " meas tran k7_v find v(o7_q) at=13.5n failed!\n"
-        with self.assertRaisesRegex(CharacterizeError, "k7_v"):
-            characterize.values(text)
+        with self.assertRaisesRegex(spice.SpiceError, "k7_v"):
+            spice.values(text)
 
 
 # WORST OF SEVERAL LIMITS

@@ -11,6 +11,10 @@ SLEWS = [0.01, 0.05, 0.2]
 LOADS = [0.002, 0.01, 0.05]
 GOOD = [[0.02, 0.04, 0.10], [0.03, 0.05, 0.11], [0.05, 0.07, 0.13]]
 
+LOOKUP_SLEWS = [0.1, 0.3]
+LOOKUP_LOADS = [1.0, 3.0, 5.0]
+LOOKUP_ROWS = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0]]
+
 
 def changed(rows, slew, load, value):
     copy = [list(line) for line in rows]
@@ -161,6 +165,81 @@ class CommittedLibraryTest(unittest.TestCase):
                         self.assertEqual((len(slews), len(loads), len(rows)), shape)
                         count += 1
         self.assertGreater(count, 0)
+
+
+# LOOKUP
+class LookupTest(unittest.TestCase):
+    def test_exact_at_grid_points(self):
+        for row, slew in enumerate(LOOKUP_SLEWS):
+            for column, load in enumerate(LOOKUP_LOADS):
+                self.assertEqual(liberty.lookup(LOOKUP_SLEWS, LOOKUP_LOADS, LOOKUP_ROWS, slew, load), LOOKUP_ROWS[row][column])
+
+    def test_bilinear_inside(self):
+        # halfway on both axes of the first cell: (1 + 2 + 3 + 5) / 4
+        self.assertAlmostEqual(liberty.lookup(LOOKUP_SLEWS, LOOKUP_LOADS, LOOKUP_ROWS, 0.2, 2.0), 2.75, places=12)
+
+        # a quarter along the slew, three quarters along the second load step
+        low, high = 2.0 + 2.0 * 0.75, 5.0 + 4.0 * 0.75
+        self.assertAlmostEqual(liberty.lookup(LOOKUP_SLEWS, LOOKUP_LOADS, LOOKUP_ROWS, 0.15, 4.5), low + (high - low) * 0.25, places=12)
+
+    def test_linear_past_last_load(self):
+        self.assertAlmostEqual(liberty.lookup(LOOKUP_SLEWS, LOOKUP_LOADS, LOOKUP_ROWS, 0.1, 7.0), 6.0, places=12)
+        self.assertAlmostEqual(liberty.lookup(LOOKUP_SLEWS, LOOKUP_LOADS, LOOKUP_ROWS, 0.3, 7.0), 13.0, places=12)
+        self.assertAlmostEqual(liberty.lookup(LOOKUP_SLEWS, LOOKUP_LOADS, LOOKUP_ROWS, 0.2, 7.0), 9.5, places=12)
+
+    def test_linear_before_first_load(self):
+        self.assertAlmostEqual(liberty.lookup(LOOKUP_SLEWS, LOOKUP_LOADS, LOOKUP_ROWS, 0.1, 0.0), 0.5, places=12)
+
+    def test_single_point_axis_fails(self):
+        with self.assertRaises(liberty.LibertyError):
+            liberty.lookup([0.1], LOOKUP_LOADS, [LOOKUP_ROWS[0]], 0.1, 2.0)
+
+
+# ARC OF A SIDE STATE
+class ArcTest(unittest.TestCase):
+    """A library whose default arc of jv_maj3_1 differs from each when arc, so taking the wrong one shows."""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = Path(folder.name) / "javot.lib"
+        cells.write(path, ["jv_inv_1", "jv_maj3_1"])
+        self.cells = {cell.name: cell for cell in liberty.read(path).all("cell")}
+
+    def delay(self, timing):
+        return liberty.lookup(*liberty.values_of(next(table for table in timing.groups if table.kind == "cell_rise")), 0.1, 0.01)
+
+    def test_when_arc_of_the_side_state(self):
+        maj3 = self.cells["jv_maj3_1"]
+        for side in ((("B", 1), ("C", 0)), (("B", 0), ("C", 1))):
+            timing = liberty.arc(maj3, "X", "A", side)
+            self.assertEqual(liberty.levels(timing.get("when")), dict(side))
+        first = liberty.arc(maj3, "X", "A", (("B", 0), ("C", 1)))
+        second = liberty.arc(maj3, "X", "A", (("C", 0), ("B", 1)))
+        default = next(timing for timing in maj3.all("pin")[-1].all("timing") if timing.get("related_pin") == "A" and not timing.get("when"))
+        self.assertNotEqual(self.delay(first), self.delay(second))
+        self.assertEqual(self.delay(default), max(self.delay(first), self.delay(second)))
+
+    def test_single_arc_without_when(self):
+        timing = liberty.arc(self.cells["jv_inv_1"], "Y", "A")
+        self.assertIsNone(timing.get("when"))
+
+    def test_side_state_with_no_arc_fails(self):
+        with self.assertRaisesRegex(liberty.LibertyError, "0 arcs from A to X when B&C"):
+            liberty.arc(self.cells["jv_maj3_1"], "X", "A", (("B", 1), ("C", 1)))
+        with self.assertRaisesRegex(liberty.LibertyError, "0 arcs from A to X when no side state"):
+            liberty.arc(self.cells["jv_maj3_1"], "X", "A")
+
+    def test_unknown_pin_fails(self):
+        with self.assertRaisesRegex(liberty.LibertyError, "no pin Q"):
+            liberty.arc(self.cells["jv_inv_1"], "Q", "A")
+        with self.assertRaisesRegex(liberty.LibertyError, "0 arcs from B to Y"):
+            liberty.arc(self.cells["jv_inv_1"], "Y", "B")
+
+    def test_garbled_condition_fails(self):
+        for condition in ("B|C", "B&B", "B&"):
+            with self.assertRaises(liberty.LibertyError):
+                liberty.levels(condition)
 
 
 if __name__ == "__main__":

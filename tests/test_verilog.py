@@ -9,9 +9,6 @@ from javot import liberty, rules, verilog
 from javot.verilog import VerilogError
 from tests.cases import liberty_cells as cells
 
-INDEX_1 = [0.1, 0.3]
-INDEX_2 = [1.0, 3.0, 5.0]
-ROWS = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0]]
 CASES = Path(__file__).resolve().parent / "cases"
 PATH = re.compile(r"^    (if \((.+)\) |ifnone )?\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);$", re.M)
 
@@ -27,34 +24,6 @@ def linear(kind, index, slew, load):
     return {"cell_rise": 0.05 + 0.2 * slew + 4.0 * load, "cell_fall": 0.03 + 0.1 * slew + 3.0 * load,
             "rise_transition": A + B * load, "fall_transition": A + B * load,
             "rise_power": 0.001, "fall_power": 0.002}[kind]
-
-
-# LOOKUP
-class LookupTest(unittest.TestCase):
-    def test_exact_at_grid_points(self):
-        for row, slew in enumerate(INDEX_1):
-            for column, load in enumerate(INDEX_2):
-                self.assertEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, slew, load), ROWS[row][column])
-
-    def test_bilinear_inside(self):
-        # halfway on both axes of the first cell: (1 + 2 + 3 + 5) / 4
-        self.assertAlmostEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, 0.2, 2.0), 2.75, places=12)
-
-        # a quarter along the slew, three quarters along the second load step
-        low, high = 2.0 + 2.0 * 0.75, 5.0 + 4.0 * 0.75
-        self.assertAlmostEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, 0.15, 4.5), low + (high - low) * 0.25, places=12)
-
-    def test_linear_past_last_load(self):
-        self.assertAlmostEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, 0.1, 7.0), 6.0, places=12)
-        self.assertAlmostEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, 0.3, 7.0), 13.0, places=12)
-        self.assertAlmostEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, 0.2, 7.0), 9.5, places=12)
-
-    def test_linear_before_first_load(self):
-        self.assertAlmostEqual(verilog.lookup(INDEX_1, INDEX_2, ROWS, 0.1, 0.0), 0.5, places=12)
-
-    def test_single_point_axis_fails(self):
-        with self.assertRaises(VerilogError):
-            verilog.lookup([0.1], INDEX_2, [ROWS[0]], 0.1, 2.0)
 
 
 # MODELS

@@ -1,0 +1,58 @@
+import math
+import re
+from pathlib import Path
+
+_VALUE = re.compile(r"^\s*([a-z_][\w()]*)\s*=\s*(\S+)")
+_FAILED = re.compile(r"failed|error|aborted|too small|too many|singular|no convergence|not found", re.I)
+
+
+class SpiceError(Exception):
+    pass
+
+
+def ports(path, name):
+    """The port list of .subckt name in a netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise SpiceError(f"{path}: no extracted netlist; run signoff extract first") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise SpiceError(f"{path}: no .subckt {name}")
+    return match[1].split()
+
+
+def values(text):
+    """{name: value} of the 'name = number' lines of an ngspice log; fails on any failed measure or error.
+
+    A value that is no number is kept as nan, so that a caller that needs it fails by name."""
+    bad = [line.strip() for line in text.splitlines() if _FAILED.search(line) and "warning" not in line.lower()]
+    if bad:
+        raise SpiceError(f"ngspice: {bad[0][:160]}" + (f" and {len(bad) - 1} more" if len(bad) > 1 else ""))
+    found = {}
+    for line in text.splitlines():
+        match = _VALUE.match(line.lower())
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                found[match[1]] = math.nan
+    return found
+
+
+def netlists(given, cells, folder):
+    """The netlist that signoff gives, and from folder the extracted netlist of each cell that it lacks."""
+    found, paths = {}, []
+    for path in [Path(given)] + [Path(folder) / f"{cell}.spice" for cell in cells]:
+        if paths and path.stem in found:
+            continue
+        try:
+            text = path.read_text()
+        except OSError:
+            raise SpiceError(f"{path}: no netlist") from None
+        for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I):
+            found.setdefault(name, path)
+        paths.append(path)
+    if missing := [cell for cell in cells if cell not in found]:
+        raise SpiceError(f"no subcircuit {missing[0]} in {', '.join(str(path) for path in paths)}")
+    return [str(path) for path in paths]
