@@ -1,10 +1,8 @@
 import argparse
-import math
-import os
 import sys
 from pathlib import Path
 
-from javot import ROOT, characterize, liberty, logic, spice
+from javot import ROOT, characterize, liberty, logic, rules, spice
 from javot.rules import RuleError, library
 
 CELLS = ("jv_inv_1", "jv_nand2_1", "jv_maj3_1")  # the central cells' deck, which also runs the mismatch samples
@@ -56,21 +54,11 @@ def order(name):
 
 # CHAIN
 def stage(instance, subckt, ports, entry, arc, net_in, net_out, supply):
-    nets = []
-    for port in ports:
-        if port in characterize.POWER_PORTS:
-            nets.append(supply)
-        elif port in characterize.GROUND_PORTS:
-            nets.append("0")
-        elif port == arc.related:
-            nets.append(net_in)
-        elif port in entry["inputs"]:
-            nets.append(supply if dict(arc.side)[port] else "0")
-        elif port == arc.output:
-            nets.append(net_out)
-        else:
-            raise BalanceError(f"{subckt}: port {port} is no pin, supply or body")
-    return f"x{instance} {' '.join(nets)} {subckt}"
+    nets = {pin: supply if level else "0" for pin, level in arc.side} | {arc.related: net_in, arc.output: net_out}
+    try:
+        return spice.instance(instance, subckt, ports, nets, supply)
+    except spice.SpiceError as error:
+        raise BalanceError(str(error)) from None
 
 
 def chain(prefix, subckt, ports, entry, arc, probes=False):
@@ -159,13 +147,6 @@ def read(text):
         raise BalanceError(str(error)) from None
 
 
-def need(found, name):
-    value = found.get(name)
-    if value is None or not math.isfinite(value):
-        raise BalanceError(f"the run printed no {name}")
-    return value
-
-
 def skew(tplh, tphl):
     """|tplh - tphl| over their mean, %."""
     if tplh <= 0 or tphl <= 0:
@@ -180,7 +161,7 @@ def figures(found, cells, entries):
         rows = []
         for name, _ in labelled(entries[cell]):
             prefix = f"{cell.removeprefix('jv_')}_{name}"
-            tplh, tphl = need(found, f"{prefix}_tplh") * 1e12, need(found, f"{prefix}_tphl") * 1e12
+            tplh, tphl = spice.need(found, f"{prefix}_tplh") * 1e12, spice.need(found, f"{prefix}_tphl") * 1e12
             rows.append((name, tplh, tphl, skew(tplh, tphl)))
         if not rows:
             raise BalanceError(f"{cell} has no arc")
@@ -213,17 +194,6 @@ def liberty_lookup(path, cell, slew_rise, slew_fall):
             "out_fall": liberty.lookup(*tables["fall_transition"], fall_input, load)}
 
 
-def corner_liberty():
-    """The committed Liberty of the corner that signoff runs."""
-    name = os.environ.get("SIGNOFF_CORNER")
-    if not name:
-        raise BalanceError("SIGNOFF_CORNER is not set")
-    corner = characterize.corners().get(name)
-    if corner is None or not corner.get("lib"):
-        raise BalanceError(f"corner {name} has no Liberty in signoff/javot.limits.toml")
-    return ROOT / corner["lib"][0]
-
-
 def report(text, entries, liberty_path=None, cells=CELLS):
     """Lines of figures for signoff: every arc, each cell's worst, and the Liberty cross-check."""
     found = read(text)
@@ -237,10 +207,10 @@ def report(text, entries, liberty_path=None, cells=CELLS):
         lines.append(f"worst arc of {cell}: {worst}" + (f", a miss of the {LIMIT:g}% bound" if value > LIMIT else ""))
     if liberty_path is not None and CROSS_CHECK in cells:
         prefix = f"{CROSS_CHECK.removeprefix('jv_')}_a"
-        rise_input, fall_input = (need(found, f"{prefix}_slew_{edge}") * 1e9 for edge in ("rise", "fall"))
+        rise_input, fall_input = (spice.need(found, f"{prefix}_slew_{edge}") * 1e9 for edge in ("rise", "fall"))
         errors = []
         for figure, table in liberty_lookup(liberty_path, CROSS_CHECK, rise_input, fall_input).items():
-            measured = need(found, f"{prefix}_{figure}") * 1e9
+            measured = spice.need(found, f"{prefix}_{figure}") * 1e9
             lines.append(f"{CROSS_CHECK}_liberty_{figure}_ps = {table * 1e3:.3f}")
             errors.append(100 * abs(measured - table) / table)
             lines.append(f"{CROSS_CHECK}_liberty_{figure}_error_pct = {errors[-1]:.3f}")
@@ -264,12 +234,8 @@ def main(argv=None):
         if options.command == "deck":
             Path(options.out or path).write_text(deck(cells=cells))
             return 0
-        log = Path(options.log) if options.log else Path(os.environ.get("SIGNOFF_DIR", "")) / "run.log"
-        try:
-            text = log.read_text()
-        except OSError:
-            raise BalanceError(f"{log}: no run log") from None
-        print("\n".join(report(text, library(), corner_liberty(), cells)))
+        text = spice.run_log(options.log)
+        print("\n".join(report(text, library(), rules.corner_liberty(), cells)))
     except (BalanceError, RuleError, liberty.LibertyError, spice.SpiceError) as error:
         print(f"benches.balance: {error}", file=sys.stderr)
         return 1

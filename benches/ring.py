@@ -1,11 +1,9 @@
 import argparse
 import dataclasses
-import math
-import os
 import sys
 from pathlib import Path
 
-from javot import ROOT, characterize, liberty, logic, spice
+from javot import ROOT, characterize, liberty, logic, rules, spice
 from javot.rules import RuleError, library
 
 ENABLE_AT = 0.2                     # ns, start of the enable's rise
@@ -70,21 +68,11 @@ def check(entries=None):
 
 # DECK
 def instance(name, cell, ports, entry, ring_in, out, side):
-    nets = []
-    for port in ports:
-        if port in characterize.POWER_PORTS:
-            nets.append("vdd")
-        elif port in characterize.GROUND_PORTS:
-            nets.append("0")
-        elif port == entry["inputs"][0]:
-            nets.append(ring_in)
-        elif port in entry["inputs"]:
-            nets.append(SIDE_NETS[dict(side)[port]])
-        elif port in entry["outputs"]:
-            nets.append(out)
-        else:
-            raise RingError(f"{cell}: port {port} is no pin, supply or body")
-    return f"x{name} {' '.join(nets)} {cell}"
+    nets = {pin: SIDE_NETS[level] for pin, level in side} | {entry["inputs"][0]: ring_in, entry["outputs"][0]: out}
+    try:
+        return spice.instance(name, cell, ports, nets)
+    except spice.SpiceError as error:
+        raise RingError(str(error)) from None
 
 
 def order(name):
@@ -120,17 +108,10 @@ def deck(entries=None):
 
 
 # FIGURES
-def need(found, name):
-    value = found.get(name)
-    if value is None or not math.isfinite(value):
-        raise RingError(f"the run printed no {name}")
-    return value
-
-
 def measured(found, ring):
     """(period ps, duty %) of a ring's buffered output over PERIODS periods after SETTLE."""
-    rises = [need(found, f"{ring}_rise{crossing}") * 1e12 for crossing in range(1, PERIODS + 2)]
-    falls = [need(found, f"{ring}_fall{crossing}") * 1e12 for crossing in range(1, PERIODS + 2)]
+    rises = [spice.need(found, f"{ring}_rise{crossing}") * 1e12 for crossing in range(1, PERIODS + 2)]
+    falls = [spice.need(found, f"{ring}_fall{crossing}") * 1e12 for crossing in range(1, PERIODS + 2)]
     if any(later <= earlier for earlier, later in zip(rises, rises[1:])):
         raise RingError(f"ring {ring}: its rising crossings are not in order")
     period = (rises[-1] - rises[0]) / PERIODS
@@ -195,16 +176,6 @@ def liberty_period(stages, cells, entries, first_slew=0.05):
     return periods[-1], laps[-2] + laps[-1]
 
 
-def corner_liberty():
-    name = os.environ.get("SIGNOFF_CORNER")
-    if not name:
-        raise RingError("SIGNOFF_CORNER is not set")
-    corner = characterize.corners().get(name)
-    if corner is None or not corner.get("lib"):
-        raise RingError(f"corner {name} has no Liberty in signoff/javot.limits.toml")
-    return ROOT / corner["lib"][0]
-
-
 def report(text, path, entries=None):
     entries = entries or library()
     try:
@@ -235,12 +206,8 @@ def main(argv=None):
         if options.command == "deck":
             Path(options.out).write_text(deck())
             return 0
-        log = Path(options.log) if options.log else Path(os.environ.get("SIGNOFF_DIR", "")) / "run.log"
-        try:
-            text = log.read_text()
-        except OSError:
-            raise RingError(f"{log}: no run log") from None
-        print("\n".join(report(text, corner_liberty())))
+        text = spice.run_log(options.log)
+        print("\n".join(report(text, rules.corner_liberty())))
     except (RingError, RuleError, liberty.LibertyError, spice.SpiceError) as error:
         print(f"benches.ring: {error}", file=sys.stderr)
         return 1

@@ -6,12 +6,11 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from . import ROOT, liberty, logic, storage
-from .spice import SpiceError, ports, values
-from .rules import RuleError, library, load
+from .spice import GROUND_PORTS, POWER_PORTS, SpiceError, ports, values
+from .rules import CORNERS, RuleError, corners, library, library_name, load
 
 SLEWS = (0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5)  # ns, 20% to 80%
 LOAD_POINTS = 7
@@ -42,32 +41,11 @@ CONSTRAINT_EDGE = 3.0               # ns, the enable edge that a constraint copy
 CONSTRAINT_END = 8.0                # ns
 CONSTRAINT_COPIES = 2               # per constraint circuit
 METER = 1e-12                       # F, of each charge meter
-POWER_PORTS = ("VPWR", "VPB")
-GROUND_PORTS = ("VGND", "VNB")
-CORNERS = ROOT / "signoff" / "javot.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 
 
 class CharacterizeError(SpiceError):
     pass
-
-
-# CORNERS
-def corners(path=CORNERS):
-    try:
-        with open(path, "rb") as handle:
-            found = {corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise CharacterizeError(f"{path}: {error}") from None
-    if not found:
-        raise CharacterizeError(f"{path}: no [[corner]]")
-    return found
-
-
-def library_name(corner):
-    temperature = f"{round(corner['temp']):03d}C".replace("-", "n")
-    volts = f"{corner['vdd']:.2f}".replace(".", "v")
-    return f"javot__{corner['process']}_{temperature}_{volts}"
 
 
 # COPIES

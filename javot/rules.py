@@ -1,3 +1,4 @@
+import os
 import tomllib
 from pathlib import Path
 
@@ -5,6 +6,7 @@ from . import ROOT
 
 RULES = ROOT / "tech" / "rules.toml"
 LIBRARY = ROOT / "cells" / "library.toml"
+CORNERS = ROOT / "signoff" / "javot.limits.toml"
 
 
 class RuleError(Exception):
@@ -40,3 +42,33 @@ def library(path=LIBRARY):
         if not isinstance(cell, dict) or not all(key in cell for key in ("name", "kind", "inputs", "outputs")):
             raise RuleError(f"{path}: cell entry {index + 1} lacks name, kind, inputs or outputs")
     return {cell["name"]: cell for cell in cells}
+
+
+# CORNERS
+def corners(path=CORNERS):
+    """{name: corner} of the locked limits."""
+    try:
+        with open(path, "rb") as handle:
+            found = {corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise RuleError(f"{path}: {error}") from None
+    if not found:
+        raise RuleError(f"{path}: no [[corner]]")
+    return found
+
+
+def library_name(corner):
+    temperature = f"{round(corner['temp']):03d}C".replace("-", "n")
+    volts = f"{corner['vdd']:.2f}".replace(".", "v")
+    return f"javot__{corner['process']}_{temperature}_{volts}"
+
+
+def corner_liberty():
+    """The committed Liberty of the corner that signoff runs a bench at ($SIGNOFF_CORNER)."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise RuleError("SIGNOFF_CORNER is not set")
+    corner = corners().get(name)
+    if corner is None or not corner.get("lib"):
+        raise RuleError(f"corner {name} has no Liberty in {CORNERS.name}")
+    return ROOT / corner["lib"][0]

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from pathlib import Path
 
@@ -6,8 +7,28 @@ _VALUE = re.compile(r"^\s*([a-z_][\w()]*)\s*=\s*(\S+)")
 _FAILED = re.compile(r"failed|error|aborted|too small|too many|singular|no convergence|not found", re.I)
 
 
+POWER_PORTS = ("VPWR", "VPB")
+GROUND_PORTS = ("VGND", "VNB")
+
+
 class SpiceError(Exception):
     pass
+
+
+def instance(name, subckt, ports, nets, supply="vdd"):
+    """An instance line of subckt: supply on its power and body ports, ground on the others, and each
+    other port on its net in nets."""
+    words = []
+    for port in ports:
+        if port in POWER_PORTS:
+            words.append(supply)
+        elif port in GROUND_PORTS:
+            words.append("0")
+        elif port in nets:
+            words.append(nets[port])
+        else:
+            raise SpiceError(f"{subckt}: port {port} is no pin, supply or body")
+    return f"x{name} {' '.join(words)} {subckt}"
 
 
 def ports(path, name):
@@ -38,6 +59,23 @@ def values(text):
             except ValueError:
                 found[match[1]] = math.nan
     return found
+
+
+def run_log(path=None):
+    """Text of a bench run's log: path, or run.log in $SIGNOFF_DIR, where signoff's post scripts find it."""
+    log = Path(path) if path else Path(os.environ.get("SIGNOFF_DIR", "")) / "run.log"
+    try:
+        return log.read_text()
+    except OSError:
+        raise SpiceError(f"{log}: no run log") from None
+
+
+def need(found, name):
+    """A value that ngspice printed, failing where it printed none or no number."""
+    value = found.get(name)
+    if value is None or not math.isfinite(value):
+        raise SpiceError(f"the run printed no {name}")
+    return value
 
 
 def netlists(given, cells, folder):

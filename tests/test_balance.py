@@ -169,7 +169,7 @@ class FigureTest(unittest.TestCase):
     def test_missing_measure_fails(self):
         found = self.base()
         del found["nand2_1_b_tphl"]
-        with self.assertRaisesRegex(BalanceError, "nand2_1_b_tphl"):
+        with self.assertRaisesRegex(spice.SpiceError, "nand2_1_b_tphl"):
             self.report(found)
 
     def test_failed_measure_fails(self):
@@ -179,7 +179,7 @@ class FigureTest(unittest.TestCase):
 
     def test_garbled_value_fails(self):
         text = run_log(self.base()).replace("1.000000e-10", "1.0.0e-10", 1)
-        with self.assertRaises(BalanceError):
+        with self.assertRaises(spice.SpiceError):
             balance.report(text, self.cells)
 
     def test_non_positive_delay_fails(self):
@@ -245,24 +245,12 @@ class OthersTest(unittest.TestCase):
         found = delays({"buf_2_a": (101.0, 99.0)})
         lines = balance.report(run_log(found), entries("jv_buf_2"), None, balance.OTHERS)
         self.assertIn("jv_buf_2_skew_pct = 2.000", lines)
-        with self.assertRaisesRegex(BalanceError, "no buf_2_a_tplh"):
+        with self.assertRaisesRegex(spice.SpiceError, "no buf_2_a_tplh"):
             balance.report(run_log(delays({"inv_1_a": (101.0, 99.0)})), entries("jv_buf_2"), None, balance.OTHERS)
 
 
 # COMMAND LINE
 class PostTest(unittest.TestCase):
-    def test_corner_liberty(self):
-        with mock.patch.dict(os.environ, {"SIGNOFF_CORNER": "ss"}):
-            self.assertEqual(balance.corner_liberty().name, "javot__ss_025C_1v80.lib")
-
-    def test_unset_or_unknown_corner_fails(self):
-        with mock.patch.dict(os.environ, {}, clear=True):
-            with self.assertRaisesRegex(BalanceError, "SIGNOFF_CORNER"):
-                balance.corner_liberty()
-        with mock.patch.dict(os.environ, {"SIGNOFF_CORNER": "nokit"}):
-            with self.assertRaisesRegex(BalanceError, "nokit"):
-                balance.corner_liberty()
-
     def test_missing_log_fails(self):
         with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder, "SIGNOFF_CORNER": "tt"}):
             with contextlib.redirect_stderr(io.StringIO()) as error:

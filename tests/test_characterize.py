@@ -597,15 +597,15 @@ class CornerTest(unittest.TestCase):
         self.assertEqual(found["ff_cold"]["temp"], -40)
 
     def test_missing_file(self):
-        with self.assertRaises(CharacterizeError):
+        with self.assertRaises(rules.RuleError):
             characterize.corners(CASES / "characterize_none.toml")
 
     def test_no_corner(self):
-        with self.assertRaisesRegex(CharacterizeError, r"no \[\[corner\]\]"):
+        with self.assertRaisesRegex(rules.RuleError, r"no \[\[corner\]\]"):
             characterize.corners(CASES / "characterize_no_corner.toml")
 
     def test_unnamed_corner(self):
-        with self.assertRaisesRegex(CharacterizeError, "name"):
+        with self.assertRaisesRegex(rules.RuleError, "name"):
             characterize.corners(CASES / "characterize_unnamed_corner.toml")
 
     def test_library_names(self):
@@ -669,6 +669,18 @@ class CommandTest(unittest.TestCase):
     def test_no_corner_given_fails(self):
         with contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit):
             characterize.arguments([])
+
+    def test_corner_liberty(self):
+        with mock.patch.dict(os.environ, {"SIGNOFF_CORNER": "ss"}):
+            self.assertEqual(rules.corner_liberty().name, "javot__ss_025C_1v80.lib")
+
+    def test_unset_or_unknown_corner_liberty_fails(self):
+        with mock.patch.dict(os.environ, {}, clear=True):
+            with self.assertRaisesRegex(rules.RuleError, "SIGNOFF_CORNER"):
+                rules.corner_liberty()
+        with mock.patch.dict(os.environ, {"SIGNOFF_CORNER": "nokit"}):
+            with self.assertRaisesRegex(rules.RuleError, "nokit"):
+                rules.corner_liberty()
 
 
 if __name__ == "__main__":

@@ -73,7 +73,7 @@ class MeasuredTest(unittest.TestCase):
                        for number in range(1, ring.PERIODS + 2) for edge in ("rise", "fall"))
         with self.assertRaises(ring.spice.SpiceError):
             ring.spice.values(text)
-        with self.assertRaisesRegex(RingError, "no inv_rise1"):
+        with self.assertRaisesRegex(ring.spice.SpiceError, "no inv_rise1"):
             ring.measured({}, "inv")
 
     def test_missing_or_garbled_crossing_fails(self):
@@ -85,7 +85,7 @@ class MeasuredTest(unittest.TestCase):
                 del broken[name]
             else:
                 broken[name] = value
-            with self.assertRaisesRegex(RingError, name):
+            with self.assertRaisesRegex(ring.spice.SpiceError, name):
                 ring.measured(broken, "inv")
 
     def test_crossings_out_of_order_fail(self):
