@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from javot import ROOT, characterize, liberty, logic, rules, spice
+from javot import ROOT, liberty, logic, rules, spice
 from javot.rules import RuleError, library
 
 CELLS = ("jv_inv_1", "jv_nand2_1", "jv_maj3_1")  # the central cells' deck, which also runs the mismatch samples

@@ -3,7 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from javot import ROOT, characterize, liberty, logic, rules, spice
+from javot import ROOT, liberty, logic, rules, spice
 from javot.rules import RuleError, library
 
 ENABLE_AT = 0.2                     # ns, start of the enable's rise
@@ -82,6 +82,16 @@ def order(name):
         raise RingError(str(error)) from None
 
 
+def ring_lines(name, ports, entries):
+    """Instances of one ring, the buffer at its tap and the buffer's load."""
+    stages = RINGS[name]
+    lines = [instance(f"{name}_{number}", stage.cell, ports[stage.cell], entries[stage.cell],
+                      f"{name}_{(number - 1) % len(stages)}", f"{name}_{number}", stage.side)
+             for number, stage in enumerate(stages)]
+    lines.append(instance(f"{name}_buffer", "jv_buf_2", ports["jv_buf_2"], entries["jv_buf_2"], f"{name}_0", f"{name}_out", ()))
+    return lines + [f"c{name}_out {name}_out 0 {OUTPUT_LOAD}f"]
+
+
 def deck(entries=None):
     entries = entries or library()
     check(entries)
@@ -93,14 +103,8 @@ def deck(entries=None):
              f"venable en 0 pwl(0 0 {ENABLE_AT}n 0 {ENABLE_AT + EDGE:.4g}n {{vdd}})",
              instance("enable_b", "jv_inv_1", ports["jv_inv_1"], entries["jv_inv_1"], "en", "en_b", ())]
     meas = []
-    for ring, stages in RINGS.items():
-        lines.append(f"* {ring} ring")
-        for number, stage in enumerate(stages):
-            ring_in = f"{ring}_{(number - 1) % len(stages)}"
-            lines.append(instance(f"{ring}_{number}", stage.cell, ports[stage.cell], entries[stage.cell], ring_in,
-                                  f"{ring}_{number}", stage.side))
-        lines.append(instance(f"{ring}_buffer", "jv_buf_2", ports["jv_buf_2"], entries["jv_buf_2"], f"{ring}_0", f"{ring}_out", ()))
-        lines.append(f"c{ring}_out {ring}_out 0 {OUTPUT_LOAD}f")
+    for ring in RINGS:
+        lines += [f"* {ring} ring", *ring_lines(ring, ports, entries)]
         for crossing in range(1, PERIODS + 2):
             for edge in ("rise", "fall"):
                 meas.append(f".meas tran {ring}_{edge}{crossing} when v({ring}_out)={{vdd*0.5}} {edge}={crossing} td={SETTLE:g}n")
@@ -121,8 +125,6 @@ def measured(found, ring):
         if len(fall) != 1:
             raise RingError(f"ring {ring}: {len(fall)} falling crossings between two rising ones")
         highs.append(fall[0] - start)
-    if period <= 0:
-        raise RingError(f"ring {ring}: no period")
     return period, 100 * sum(highs) / len(highs) / period
 
 
@@ -178,10 +180,7 @@ def liberty_period(stages, cells, entries, first_slew=0.05):
 
 def report(text, path, entries=None):
     entries = entries or library()
-    try:
-        found = spice.values(text)
-    except spice.SpiceError as error:
-        raise RingError(str(error)) from None
+    found = spice.values(text)
     cells = {cell.name: cell for cell in liberty.read(path).all("cell")}
     lines = []
     for ring, stages in RINGS.items():

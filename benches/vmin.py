@@ -34,11 +34,7 @@ def circuit(name, header, netlists, entries):
              f"venable en 0 pwl(0 0 {ring.ENABLE_AT}n 0 {ring.ENABLE_AT + ring.EDGE:.4g}n {{supply}})"]
     if any(level == 0 for stage in stages for _, level in stage.side):
         lines.append(ring.instance("enable_b", "jv_inv_1", ports["jv_inv_1"], entries["jv_inv_1"], "en", "en_b", ()))
-    for number, stage in enumerate(stages):
-        lines.append(ring.instance(f"{name}_{number}", stage.cell, ports[stage.cell], entries[stage.cell],
-                                   f"{name}_{(number - 1) % len(stages)}", f"{name}_{number}", stage.side))
-    lines.append(ring.instance(f"{name}_buffer", "jv_buf_2", ports["jv_buf_2"], entries["jv_buf_2"], f"{name}_0", f"{name}_out", ()))
-    return lines + [f"c{name}_out {name}_out 0 {ring.OUTPUT_LOAD}f", ".end"]
+    return lines + ring.ring_lines(name, ports, entries) + [".end"]
 
 
 class Session:

@@ -483,7 +483,6 @@ def collect(found, corner, cells, entries, tables, leaks, limits=()):
                                     f"not its {SLEWS[copy.slew]:g} ns")
         result = results[copy.cell]
         arc = result["arcs"].setdefault(copy.arc, {kind: [[None] * LOAD_POINTS for _ in SLEWS] for kind in liberty.TABLES})
-        load = result["loads"][copy.load]
         for window, edge in enumerate(edges(copy.arc), 1):
             delay, transition, energy = figures(found, copy, window, edge, load, vdd)
             arc[f"cell_{edge}"][copy.slew][copy.load] = delay

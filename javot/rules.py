@@ -1,6 +1,5 @@
 import os
 import tomllib
-from pathlib import Path
 
 from . import ROOT
 
@@ -47,11 +46,11 @@ def library(path=LIBRARY):
 # CORNERS
 def corners(path=CORNERS):
     """{name: corner} of the locked limits."""
-    try:
-        with open(path, "rb") as handle:
-            found = {corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise RuleError(f"{path}: {error}") from None
+    found = {}
+    for index, corner in enumerate(_read(path).get("corner", [])):
+        if not isinstance(corner, dict) or "name" not in corner:
+            raise RuleError(f"{path}: corner {index + 1} has no name")
+        found[corner["name"]] = corner
     if not found:
         raise RuleError(f"{path}: no [[corner]]")
     return found
