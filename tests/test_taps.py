@@ -142,6 +142,21 @@ class PatternTest(TapsTest):
         lines = self.assert_passes(self.case(cases.pattern(), sites=70))
         self.assertIn("taps: row at y 0.00: 3 taps at 0.00, 13.80, 27.60 um from the row start, pitch 13.80", lines)
 
+    def test_taps_are_placed_from_each_row_start(self):
+        starts = [10 * cases.SITE, 12 * cases.SITE]
+        for taps_first in (True, False):
+            with self.subTest(taps_first=taps_first):
+                lines = self.assert_passes(self.case(cases.shifted_rows(starts, taps_first), rows=2, sites=30, starts=starts))
+                self.assertIn("taps: row at y 0.00: 2 taps at 0.46, 9.66 um from the row start, pitch 9.20", lines)
+                self.assertIn("taps: row at y 2.38: 2 taps at 0.92, 10.12 um from the row start, pitch 9.20", lines)
+
+    def test_row_count_is_printed(self):
+        for rows, taps, placements in ((2, 2, cases.flipped_pair()), (3, 1, cases.untapped_well())):
+            with self.subTest(rows=rows):
+                path = self.case(placements, rows=rows, sites=30)
+                _, lines = self.run_check(path)
+                self.assertEqual(lines[0], f"taps: {path}: {len(placements)} components, {taps} jv_tap_1, {rows} rows")
+
 
 # INPUTS
 class InputTest(TapsTest):
@@ -158,6 +173,9 @@ class InputTest(TapsTest):
             "units": "no UNITS DISTANCE MICRONS statement",
             "truncated": "COMPONENTS section has no END",
             "noise": "no UNITS DISTANCE MICRONS statement",
+            "row": "garbled ROW statement 'ROW ROW_0 jv_7t 0.5 0 N DO 40 BY 1 STEP 460 0'",
+            "bare_row": "garbled ROW statement 'ROW ROW_0'",
+            "vias": "garbled COMPONENTS header 'COMPONENTS twelve'",
         }
         self.assertEqual(set(expected), set(cases.GARBLED))
         self.assert_passes(cases.write(self.folder, "good", cases.PLACED))
@@ -166,6 +184,10 @@ class InputTest(TapsTest):
                 path = self.folder / f"{name}.def"
                 path.write_text(text)
                 self.assert_fails(path, expected[name])
+
+    def test_routed_block_with_sections_around_its_components_passes(self):
+        lines = self.assert_passes(cases.write(self.folder, "routed", cases.PLACED, routed=True))
+        self.assertTrue(lines[0].endswith(f": {len(cases.PLACED)} components, 1 jv_tap_1, 1 rows"), lines)
 
     def test_undecodable_block_file_fails(self):
         path = self.folder / "binary.def"

@@ -45,13 +45,29 @@ def row_of(row, sites, cells):
 
 
 # DEF TEXT
-def text(placements, rows=1, sites=40, name="taps_case"):
-    lines = [HEADER.format(name=name, width=sites * SITE, height=rows * HEIGHT)]
-    lines += [f"ROW ROW_{row} jv_7t 0 {row * HEIGHT} {orientation(row)} DO {sites} BY 1 STEP {SITE} 0 ;" for row in range(rows)]
+# A routed block's DEF has a VIAS section ahead of COMPONENTS and a PINS section after it.
+VIAS = """VIAS 1 ;
+    - via_1600_480 + VIARULE M1M2_PR + CUTSIZE 150 150 + LAYERS met1 via met2 + CUTSPACING 170 170 + ROWCOL 1 5 ;
+END VIAS"""
+PINS = """PINS 1 ;
+    - A + NET A + DIRECTION INPUT + USE SIGNAL + PLACED ( 0 1000 ) N ;
+END PINS"""
+
+
+def text(placements, rows=1, sites=40, name="taps_case", starts=None, routed=False):
+    """starts gives each row's x, 0 for every row by default."""
+    starts = starts or [0] * rows
+    lines = [HEADER.format(name=name, width=max(starts) + sites * SITE, height=rows * HEIGHT)]
+    lines += [f"ROW ROW_{row} jv_7t {starts[row]} {row * HEIGHT} {orientation(row)} DO {sites} BY 1 STEP {SITE} 0 ;" for row in range(rows)]
+    if routed:
+        lines.append(VIAS)
     lines.append(f"COMPONENTS {len(placements)} ;")
     for index, (master, x, y, orient) in enumerate(placements):
         lines.append(f"    - cell_{index} {master} + PLACED ( {x} {y} ) {orient} ;")
-    lines += ["END COMPONENTS", "", "END DESIGN", ""]
+    lines.append("END COMPONENTS")
+    if routed:
+        lines.append(PINS)
+    lines += ["", "END DESIGN", ""]
     return "\n".join(lines)
 
 
@@ -107,6 +123,18 @@ def pattern():
     return row_of(0, 70, [("jv_tap_1", 0), ("jv_tap_1", 30 * SITE), ("jv_tap_1", 60 * SITE), ("jv_inv_1", 10 * SITE)])
 
 
+def shifted_rows(starts, taps_first):
+    """Two rows from the x given in starts, each with taps 1 and 21 sites (row 0) or 2 and 22 sites (row 1) past
+    the row start and an inverter between them, listed taps first or last and in reverse."""
+    placed = []
+    for row, (start, tap) in enumerate(zip(starts, (1, 2))):
+        cells = row_of(row, 30, [("jv_tap_1", tap * SITE), ("jv_inv_1", 10 * SITE), ("jv_tap_1", (tap + 20) * SITE)])
+        placed += [(master, x + start, y, orient) for master, x, y, orient in cells]
+    taps = [item for item in placed if item[0] == "jv_tap_1"]
+    others = [item for item in placed if item[0] != "jv_tap_1"]
+    return taps + others if taps_first else others[::-1] + taps[::-1]
+
+
 def fills_only():
     return [cell("jv_tap_1", 0, 0)] + fill(SITE, 20 * SITE, 0)
 
@@ -114,7 +142,9 @@ def fills_only():
 # GARBLED FILES
 PLACED = fills_only() + [cell("jv_inv_1", 20 * SITE, 0)]
 GOOD = text(PLACED)
+ROUTED = text(PLACED, routed=True)
 LAST = f"- cell_{len(PLACED) - 1} jv_inv_1 + PLACED ( {20 * SITE} 0 ) N ;"
+ROW = f"ROW ROW_0 jv_7t 0 0 N DO 40 BY 1 STEP {SITE} 0 ;"
 GARBLED = {
     "count": GOOD.replace(f"COMPONENTS {len(PLACED)} ;", f"COMPONENTS {len(PLACED) + 1} ;"),
     "unplaced": GOOD.replace(LAST, f"- cell_{len(PLACED) - 1} jv_inv_1 + UNPLACED ;"),
@@ -124,4 +154,7 @@ GARBLED = {
     "units": GOOD.replace("UNITS DISTANCE MICRONS 1000 ;\n", ""),
     "truncated": GOOD[:GOOD.index("END COMPONENTS")],
     "noise": "\x00\x01\x02 COMPONENTS \xff",
+    "row": GOOD.replace(ROW, ROW.replace(" 0 0 N ", " 0.5 0 N ")),
+    "bare_row": GOOD.replace(ROW, "ROW ROW_0 ;"),
+    "vias": ROUTED.replace(f"COMPONENTS {len(PLACED)} ;", "COMPONENTS twelve ;"),
 }
