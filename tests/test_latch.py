@@ -1,3 +1,4 @@
+import math
 import subprocess
 import tempfile
 import unittest
@@ -11,6 +12,14 @@ from tests.cases import liberty_cells as cells
 SESSION = Path(__file__).resolve().parent / "cases" / "characterize_session.txt"
 VDD = 1.8
 RESOLUTION = 2 * characterize.BOUND / 2 ** characterize.HALVINGS  # ns
+PULSE_RESOLUTION = characterize.PULSE_BOUND / 2 ** characterize.HALVINGS  # ns
+
+# STAND-IN LATCH BY HAND
+# The switch of cases/characterize_extracted/jv_dice_1.spice closes once GATE rises past vt + vh and opens once
+# it falls under vt - vh, and charges S0 through its 10k into 5 fF. Q settles on the side of half supply that S0
+# is on when the switch opens.
+TAU = 10e3 * 5e-15 * 1e9  # ns
+CLOSE, OPEN = 1.01, 0.99  # V
 
 
 def simulate(lines):
@@ -20,6 +29,33 @@ def simulate(lines):
     if done.returncode:
         raise AssertionError(f"ngspice exited with {done.returncode}: {done.stderr[-400:]}")
     return done.stdout
+
+
+def half_swing(length):
+    """ns from the middle of a full-swing ramp of this length to where S0, charging behind it, crosses half supply."""
+    reached = TAU * math.log(2 * TAU * math.expm1(length / TAU) / length)
+    if reached < length:
+        # Still on the ramp, where S0 runs TAU behind it less a transient that dies away.
+        reached = length / 2
+        for _ in range(50):
+            reached = length / 2 - TAU * math.expm1(-reached / TAU)
+    return reached - length / 2
+
+
+def setup_by_hand(copy):
+    """The enable ramp is centred on the edge, so the switch opens (OPEN - VDD/2) / VDD of the ramp ahead of it, and
+    the data must have brought S0 to half supply by then. The hold is the same instant seen from the other side."""
+    enable = characterize.ramp(characterize.LATCH_SLEWS[copy.related])
+    data = characterize.ramp(characterize.LATCH_SLEWS[copy.slew])
+    setup = half_swing(data) + enable * (OPEN - VDD / 2) / VDD
+    return setup if copy.kind == "setup" else -setup
+
+
+def pulse_by_hand(copy):
+    """The pulse is its width long at half supply and its edges have the enable ramp's slope, so the switch is closed
+    for the width less the time the edges take between half supply and CLOSE and OPEN. S0 must cross half supply in it."""
+    enable = characterize.ramp(characterize.LATCH_SLEWS[copy.related])
+    return TAU * math.log(2) + enable * (CLOSE + OPEN - VDD) / VDD
 
 
 def found_bracket(copy, passing, failing, limit=0.3e-9):
@@ -117,6 +153,38 @@ class LatchCopiesTest(unittest.TestCase):
         self.assertLess(tables["pulse"][0], 0.5)
         for related, pulse in enumerate(tables["pulse"]):
             self.assertGreaterEqual(pulse, characterize.ramp(characterize.LATCH_SLEWS[related]))
+
+    def assert_by_hand(self, copies, by_hand, step):
+        """Each copy's limit is the passing end of its bracket, so at or above the hand figure and under one step past it."""
+        for copy in copies:
+            with self.subTest(kind=copy.kind, edge=copy.edge, related=copy.related, slew=copy.slew):
+                limit, expected = self.found[f"{copy.tag}_limit"] * 1e9, by_hand(copy)
+                self.assertGreaterEqual(limit, expected)
+                self.assertLessEqual(limit - expected, step * 1.001)
+
+    def test_setup_and_hold_at_the_fast_data_edge_by_hand(self):
+        copies = [copy for copy in self.copies if copy.kind != "pulse" and copy.slew == 0]
+        self.assertEqual(len(copies), 8)
+        self.assert_by_hand(copies, setup_by_hand, RESOLUTION)
+
+    def test_setup_and_hold_at_the_slow_data_edge_by_hand(self):
+        copies = [copy for copy in self.copies if copy.kind != "pulse" and copy.slew == 1]
+        self.assertEqual(len(copies), 8)
+        self.assert_by_hand(copies, setup_by_hand, RESOLUTION)
+
+    def assert_pulse_by_hand(self, related):
+        copies = [copy for copy in self.copies if copy.kind == "pulse" and copy.related == related]
+        self.assertEqual(len(copies), 2)
+        # Below this width a pulse never rises past CLOSE.
+        enable = characterize.ramp(characterize.LATCH_SLEWS[related])
+        self.assertGreater(pulse_by_hand(copies[0]), enable * (2 * CLOSE / VDD - 1))
+        self.assert_by_hand(copies, pulse_by_hand, PULSE_RESOLUTION)
+
+    def test_pulse_at_the_fast_enable_edge_by_hand(self):
+        self.assert_pulse_by_hand(0)
+
+    def test_pulse_at_the_slow_enable_edge_by_hand(self):
+        self.assert_pulse_by_hand(1)
 
 
 # BRACKET CHECK
