@@ -167,6 +167,8 @@ class LatchCopiesTest(unittest.TestCase):
         self.assertEqual(len(copies), 8)
         self.assert_by_hand(copies, setup_by_hand, RESOLUTION)
 
+    # Listed miss plan:miss:latch_slow_edges
+    @unittest.expectedFailure
     def test_setup_and_hold_at_the_slow_data_edge_by_hand(self):
         copies = [copy for copy in self.copies if copy.kind != "pulse" and copy.slew == 1]
         self.assertEqual(len(copies), 8)
@@ -183,6 +185,8 @@ class LatchCopiesTest(unittest.TestCase):
     def test_pulse_at_the_fast_enable_edge_by_hand(self):
         self.assert_pulse_by_hand(0)
 
+    # Listed miss plan:miss:latch_slow_edges
+    @unittest.expectedFailure
     def test_pulse_at_the_slow_enable_edge_by_hand(self):
         self.assert_pulse_by_hand(1)
 

@@ -176,6 +176,8 @@ class InputTest(TapsTest):
             "row": "garbled ROW statement 'ROW ROW_0 jv_7t 0.5 0 N DO 40 BY 1 STEP 460 0'",
             "bare_row": "garbled ROW statement 'ROW ROW_0'",
             "vias": "garbled COMPONENTS header 'COMPONENTS twelve'",
+            "no_row": "no ROW statement",
+            "tap_off_row": "a tap at y 0.00 um is in no row",
         }
         self.assertEqual(set(expected), set(cases.GARBLED))
         self.assert_passes(cases.write(self.folder, "good", cases.PLACED))

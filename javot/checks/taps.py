@@ -65,6 +65,8 @@ def read_def(path):
         raise BlockError(f"{path}: no UNITS DISTANCE MICRONS statement")
     if declared is None:
         raise BlockError(f"{path}: no COMPONENTS section")
+    if not rows:
+        raise BlockError(f"{path}: no ROW statement")
     if declared != len(components):
         raise BlockError(f"{path}: COMPONENTS declares {declared} and lists {len(components)}")
     return units, rows, components
@@ -118,6 +120,7 @@ class Block:
     """The row cells of a placed block, flattened into the layers of the check."""
 
     def __init__(self, path, pattern, rules, cells):
+        self.path = path
         self.units, self.rows, self.components = read_def(path)
         if not self.components:
             raise BlockError(f"{path}: no components")
@@ -210,7 +213,7 @@ def wells(block):
 
 # TAP PATTERN
 def tap_rows(block):
-    """Lines giving each row's tap positions and pitch."""
+    """Lines giving each row's tap positions and pitch; a tap off every row fails."""
     starts = {y * block.scale: x * block.scale for _, x, y in block.rows}
     by_row = {}
     for x, y in block.taps:
@@ -218,7 +221,9 @@ def tap_rows(block):
     lines = []
     for y in sorted(by_row):
         xs = sorted(by_row[y])
-        start = starts.get(y, xs[0])
+        if y not in starts:
+            raise BlockError(f"{block.path}: a tap at y {block.um(y):.2f} um is in no row")
+        start = starts[y]
         pitches = sorted({f"{block.um(right - left):.2f}" for left, right in zip(xs, xs[1:])})
         lines.append(f"taps: row at y {block.um(y):.2f}: {len(xs)} {'tap' if len(xs) == 1 else 'taps'} at "
                      f"{', '.join(f'{block.um(x - start):.2f}' for x in xs)} um from the row start, "

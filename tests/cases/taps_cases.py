@@ -157,4 +157,6 @@ GARBLED = {
     "row": GOOD.replace(ROW, ROW.replace(" 0 0 N ", " 0.5 0 N ")),
     "bare_row": GOOD.replace(ROW, "ROW ROW_0 ;"),
     "vias": ROUTED.replace(f"COMPONENTS {len(PLACED)} ;", "COMPONENTS twelve ;"),
+    "no_row": GOOD.replace(ROW + "\n", ""),
+    "tap_off_row": GOOD.replace(ROW, ROW.replace(" 0 0 N ", f" 0 {HEIGHT} N ")),
 }
