@@ -64,35 +64,41 @@ def stage(instance, subckt, ports, entry, arc, net_in, net_out, supply):
 def chain(prefix, subckt, ports, entry, arc, probes=False):
     """An FO4 chain for one arc: launch, shaping stage, driver, the cell under test and two load levels.
 
-    The cell under test (dut) has its own supply source, so its energy per cycle can be read."""
+    Returns the measured path's lines and the second-level loads' lines apart. The kit draws each device's
+    mismatch in netlist order, so a deck lists every measured path first, and a later change to the loads
+    re-draws no sample of a measured device. The cell under test (dut) has its own supply source, so its
+    energy per cycle can be read."""
     vdd = "vdd"
-    lines = [f"* {prefix}: {arc.related} to {arc.output}" + (f" with {logic.condition(arc.side)}" if arc.side else ""),
-             f"v{prefix}_launch {prefix}_launch 0 pwl(0 0 {RISE_AT}n 0 {RISE_AT + EDGE:.4g}n {{vdd}} "
-             f"{FALL_AT}n {{vdd}} {FALL_AT + EDGE:.4g}n 0)",
-             f"v{prefix}_dut {prefix}_vdut 0 {{vdd}}"]
+    path = [f"* {prefix}: {arc.related} to {arc.output}" + (f" with {logic.condition(arc.side)}" if arc.side else ""),
+            f"v{prefix}_launch {prefix}_launch 0 pwl(0 0 {RISE_AT}n 0 {RISE_AT + EDGE:.4g}n {{vdd}} "
+            f"{FALL_AT}n {{vdd}} {FALL_AT + EDGE:.4g}n 0)",
+            f"v{prefix}_dut {prefix}_vdut 0 {{vdd}}"]
+    loads = [f"* {prefix}: second-level loads"]
 
-    def add(name, net_in, net_out, supply=vdd):
+    def add(lines, name, net_in, net_out, supply=vdd):
         lines.append(stage(f"{prefix}_{name}", subckt, ports, entry, arc, net_in, net_out, supply))
 
     # SHAPING STAGE AND DRIVER
-    add("shape", f"{prefix}_launch", f"{prefix}_n0")
-    add("driver", f"{prefix}_n0", f"{prefix}_in")
+    add(path, "shape", f"{prefix}_launch", f"{prefix}_n0")
     for copy in range(FANOUT - 1):
-        add(f"shape_load{copy}", f"{prefix}_n0", f"{prefix}_n0_{copy}")
-        add(f"side{copy}", f"{prefix}_in", f"{prefix}_side{copy}")
+        add(path, f"shape_load{copy}", f"{prefix}_n0", f"{prefix}_n0_{copy}")
+    add(path, "driver", f"{prefix}_n0", f"{prefix}_in")
+    for copy in range(FANOUT - 1):
+        add(path, f"side{copy}", f"{prefix}_in", f"{prefix}_side{copy}")
 
     # CELL UNDER TEST AND LOADS
-    add("dut", f"{prefix}_in", f"{prefix}_out", f"{prefix}_vdut")
+    add(path, "dut", f"{prefix}_in", f"{prefix}_out", f"{prefix}_vdut")
     for first in range(FANOUT):
-        add(f"load{first}", f"{prefix}_out", f"{prefix}_l{first}")
+        add(path, f"load{first}", f"{prefix}_out", f"{prefix}_l{first}")
+    for first in range(FANOUT):
         for second in range(FANOUT):
-            add(f"load{first}_{second}", f"{prefix}_l{first}", f"{prefix}_l{first}_{second}")
+            add(loads, f"load{first}_{second}", f"{prefix}_l{first}", f"{prefix}_l{first}_{second}")
 
     # INPUT CAPACITANCE PROBE
     if probes:
-        lines.append(f"v{prefix}_probe {prefix}_probe_in 0 pwl(0 0 {RISE_AT}n 0 {RISE_AT + EDGE:.4g}n {{vdd}})")
-        add("probe", f"{prefix}_probe_in", f"{prefix}_probe_out")
-    return lines
+        path.append(f"v{prefix}_probe {prefix}_probe_in 0 pwl(0 0 {RISE_AT}n 0 {RISE_AT + EDGE:.4g}n {{vdd}})")
+        add(path, "probe", f"{prefix}_probe_in", f"{prefix}_probe_out")
+    return path, loads
 
 
 def measures(prefix, arc, probes=False):
@@ -116,16 +122,19 @@ def measures(prefix, arc, probes=False):
 
 
 def body(cells, entries, names=None, ports=None, probes=False, prefix=""):
-    """Element and measure lines of every arc of every cell; names maps a cell to the subcircuit used, ports to its port order."""
+    """Element and measure lines of every arc of every cell, every measured path ahead of every second-level load;
+    names maps a cell to the subcircuit used, ports to its port order."""
     names, ports = names or {}, ports or {}
-    lines, meas = [], []
+    paths, loads, meas = [], [], []
     for cell in cells:
         entry, order_of_ports = entries[cell], ports.get(cell) or order(cell)
         for name, arc in labelled(entry):
             tag = f"{prefix}{cell.removeprefix('jv_')}_{name}"
-            lines += chain(tag, names.get(cell, cell), order_of_ports, entry, arc, probes)
+            path, second = chain(tag, names.get(cell, cell), order_of_ports, entry, arc, probes)
+            paths += path
+            loads += second
             meas += measures(tag, arc, probes)
-    return lines, meas
+    return paths + loads, meas
 
 
 def deck(entries=None, cells=CELLS):

@@ -128,7 +128,8 @@ def session(corner, netlists, kit):
         chains.append(renamed(path, "jv_inv_1", subckt))
         rings += ring(f"{tag(width)}_ring", subckt)
         control += ring_measures(f"{tag(width)}_ring")
-        chains += balance.chain(f"{tag(width)}_fo4", subckt, ports, inverter, arc)
+        path, loads = balance.chain(f"{tag(width)}_fo4", subckt, ports, inverter, arc)
+        chains += path + loads
         measures += balance.measures(f"{tag(width)}_fo4", arc)
     if corner in TABLE_CORNERS:
         cells = balance.drawn(entries)
@@ -187,14 +188,14 @@ def sweep(found):
     rows = []
     for width in WIDTHS:
         ring_tag, chain_tag = f"{tag(width)}_ring", f"{tag(width)}_fo4"
-        tplh, tphl = (balance.need(found, f"{chain_tag}_{edge}") * 1e12 for edge in ("tplh", "tphl"))
+        tplh, tphl = (spice.need(found, f"{chain_tag}_{edge}") * 1e12 for edge in ("tplh", "tphl"))
         rows.append({
             "width": width,
-            "rise": balance.need(found, f"{ring_tag}_rise") * 1e12,
-            "fall": balance.need(found, f"{ring_tag}_fall") * 1e12,
-            "period": balance.need(found, f"{ring_tag}_period") * 1e12,
-            "low": 100 * balance.need(found, f"{ring_tag}_low") / VDD,
-            "high": 100 * balance.need(found, f"{ring_tag}_high") / VDD,
+            "rise": spice.need(found, f"{ring_tag}_rise") * 1e12,
+            "fall": spice.need(found, f"{ring_tag}_fall") * 1e12,
+            "period": spice.need(found, f"{ring_tag}_period") * 1e12,
+            "low": 100 * spice.need(found, f"{ring_tag}_low") / VDD,
+            "high": 100 * spice.need(found, f"{ring_tag}_high") / VDD,
             "tplh": tplh, "tphl": tphl, "skew": 100 * (tplh - tphl) / ((tplh + tphl) / 2),
         })
     return rows
@@ -258,11 +259,11 @@ def comparison(found, cell, entries, prefix=""):
     skews, delays, energies, capacitances = [], [], [], []
     for label, _ in balance.labelled(entries[cell]):
         tag_ = f"{prefix}{cell.removeprefix('jv_')}_{label}"
-        tplh, tphl = (balance.need(found, f"{tag_}_{edge}") * 1e12 for edge in ("tplh", "tphl"))
+        tplh, tphl = (spice.need(found, f"{tag_}_{edge}") * 1e12 for edge in ("tplh", "tphl"))
         skews.append(balance.skew(tplh, tphl))
         delays.append((tplh + tphl) / 2)
-        energies.append(abs(balance.need(found, f"{tag_}_charge")) * VDD * 1e15)
-        capacitances.append(abs(balance.need(found, f"{tag_}_probe_charge")) / VDD * 1e15)
+        energies.append(abs(spice.need(found, f"{tag_}_charge")) * VDD * 1e15)
+        capacitances.append(abs(spice.need(found, f"{tag_}_probe_charge")) / VDD * 1e15)
     return max(skews), sum(delays) / len(delays), sum(energies) / len(energies), sum(capacitances) / len(capacitances)
 
 
@@ -449,9 +450,9 @@ def main(argv=None):
             for cell in cells:
                 for label, _ in balance.labelled(entries[cell]):
                     prefix = f"{cell.removeprefix('jv_')}_{label}"
-                    tplh, tphl = (balance.need(found[corner], f"{prefix}_{edge}") for edge in ("tplh", "tphl"))
+                    tplh, tphl = (spice.need(found[corner], f"{prefix}_{edge}") for edge in ("tplh", "tphl"))
                     chain[(cell, label)] = 100 * (tplh - tphl) / ((tplh + tphl) / 2)
-                    inputs += [balance.need(found[corner], f"{prefix}_slew_{edge}") * 1e9 for edge in ("rise", "fall")]
+                    inputs += [spice.need(found[corner], f"{prefix}_slew_{edge}") * 1e9 for edge in ("rise", "fall")]
             chain["slew"] = sum(inputs) / len(inputs)
             slews[corner] = (slew_skews(path, cells, entries), chain)
             rows = []

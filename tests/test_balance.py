@@ -111,6 +111,18 @@ class DeckTest(unittest.TestCase):
             self.assertIn(f"nand2_1_{label}_vdut", dut.split())
             self.assertEqual(sum(f"nand2_1_{label}_vdut" in line.split() for line in instances), 1)
 
+    def test_measured_paths_before_second_level_loads(self):
+        names = [line.split()[0] for line in balance.deck(entries(*balance.CELLS)).splitlines() if line[:1] in "xvc"]
+        second = [at for at, name in enumerate(names) if re.search(r"_load\d+_", name)]
+        path = [at for at, name in enumerate(names) if at not in second]
+        self.assertTrue(second)
+        self.assertLess(max(path), min(second))
+        for cell in ("inv_1_a", "nand2_1_b", "maj3_1_c_a0b1"):
+            order = [name.removeprefix(f"x{cell}_") for name in names if name.startswith(f"x{cell}_") and name not in
+                     [names[at] for at in second]]
+            self.assertEqual(order, ["shape", "shape_load0", "shape_load1", "shape_load2", "driver", "side0", "side1", "side2",
+                                     "dut", "load0", "load1", "load2", "load3"])
+
     def test_side_input_tied_high(self):
         cells = entries("jv_nand2_1")
         lines, _ = balance.body(["jv_nand2_1"], cells, ports=standin_ports())
