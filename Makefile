@@ -59,10 +59,11 @@ $(VERILOG) &: lib/javot__tt_025C_1v80.lib javot/verilog.py javot/liberty.py cell
 # BENCH DECKS
 benches: $(BENCHES)
 
-build/views/balance.sp: benches/balance.py javot/logic.py cells/library.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | build/views
+# The second-level loads of the balance decks are capacitors from the committed tt Liberty.
+build/views/balance.sp: benches/balance.py javot/logic.py cells/library.toml lib/javot__tt_025C_1v80.lib $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | build/views
 	$(PYTHON) -m benches.balance deck $@
 
-build/views/balance_others.sp: benches/balance.py javot/logic.py cells/library.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | build/views
+build/views/balance_others.sp: benches/balance.py javot/logic.py cells/library.toml lib/javot__tt_025C_1v80.lib $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | build/views
 	$(PYTHON) -m benches.balance deck --others $@
 
 build/views/ring.sp: benches/ring.py javot/logic.py cells/library.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | build/views
@@ -87,12 +88,13 @@ $(BLOCK)/shuttle.odb $(BLOCK)/shuttle.def &: $(BLOCK)/synth.v $(BLOCK)/settings.
 $(BLOCK)/shuttle.gds: $(BLOCK)/shuttle.def block/stream.py $(GDS) $(BLOCK_LEF)
 	$(PYTHON) block/stream.py $< $@
 
-# Copies the built views over the committed ones; CI never runs this. The Verilog is written after
-# the Liberty is copied, because it reads the committed tt Liberty, which a new cell is not in yet.
-views: gds lef extract liberty benches
-	cp $(BENCHES) benches/
+# Copies the built views over the committed ones; CI never runs this. The Verilog and the balance
+# decks are written after the Liberty is copied, because they read the committed tt Liberty, which a
+# new cell is not in yet.
+views: gds lef extract liberty
 	cp $(LIBERTY) lib/
-	$(MAKE) verilog
+	$(MAKE) verilog benches
+	cp $(BENCHES) benches/
 	for cell in $(CELLS); do cp build/views/$$cell.lef build/views/$$cell.v cells/$$cell/; done
 	cp build/views/jv_7t.lef tech/jv_7t.lef
 

@@ -16,6 +16,7 @@ STOP = 4.5                          # ns
 STEP = 5                            # ps; 20 ps moves the inverter skew by a point
 LIMIT = 10.0                        # %, the specification's bound, for the printed misses
 DECK = ROOT / "benches" / "balance.sp"
+LOAD_LIBERTY = ROOT / "lib" / "javot__tt_025C_1v80.lib"  # second-level loads of the decks of both corners
 OTHERS_DECK = ROOT / "benches" / "balance_others.sp"
 CROSS_CHECK = "jv_inv_1"
 
@@ -61,13 +62,14 @@ def stage(instance, subckt, ports, entry, arc, net_in, net_out, supply):
         raise BalanceError(str(error)) from None
 
 
-def chain(prefix, subckt, ports, entry, arc, probes=False):
+def chain(prefix, subckt, ports, entry, arc, probes=False, load=None):
     """An FO4 chain for one arc: launch, shaping stage, driver, the cell under test and two load levels.
 
-    Returns the measured path's lines and the second-level loads' lines apart. The kit draws each device's
-    mismatch in netlist order, so a deck lists every measured path first, and a later change to the loads
-    re-draws no sample of a measured device. The cell under test (dut) has its own supply source, so its
-    energy per cycle can be read."""
+    Each first-level load drives four copies of itself, or, where load gives farads, one capacitor that
+    stands for them. Returns the measured path's lines and the second-level loads' lines apart. The kit
+    draws each device's mismatch in netlist order, so a deck lists every measured path first, and a later
+    change to the loads re-draws no sample of a measured device. The cell under test (dut) has its own
+    supply source, so its energy per cycle can be read."""
     vdd = "vdd"
     path = [f"* {prefix}: {arc.related} to {arc.output}" + (f" with {logic.condition(arc.side)}" if arc.side else ""),
             f"v{prefix}_launch {prefix}_launch 0 pwl(0 0 {RISE_AT}n 0 {RISE_AT + EDGE:.4g}n {{vdd}} "
@@ -91,6 +93,9 @@ def chain(prefix, subckt, ports, entry, arc, probes=False):
     for first in range(FANOUT):
         add(path, f"load{first}", f"{prefix}_out", f"{prefix}_l{first}")
     for first in range(FANOUT):
+        if load is not None:
+            loads.append(f"c{prefix}_load{first}_fanout {prefix}_l{first} 0 {load:.6g}")
+            continue
         for second in range(FANOUT):
             add(loads, f"load{first}_{second}", f"{prefix}_l{first}", f"{prefix}_l{first}_{second}")
 
@@ -121,29 +126,56 @@ def measures(prefix, arc, probes=False):
     return lines
 
 
-def body(cells, entries, names=None, ports=None, probes=False, prefix=""):
-    """Element and measure lines of every arc of every cell, every measured path ahead of every second-level load;
-    names maps a cell to the subcircuit used, ports to its port order."""
+def capacitances(path, cells):
+    """{cell: {pin: farads}} of the input pins of cells in a Liberty file."""
+    groups = {group.name: group for group in liberty.read(path).all("cell")}
+    found = {}
+    for cell in cells:
+        if cell not in groups:
+            raise BalanceError(f"{path}: no cell {cell}")
+        found[cell] = {}
+        for pin in groups[cell].all("pin"):
+            if pin.get("direction") != "input":
+                continue
+            try:
+                found[cell][pin.name] = float(pin.get("capacitance")) * 1e-12
+            except (TypeError, ValueError):
+                raise BalanceError(f"{path}: {cell} pin {pin.name} has no capacitance") from None
+    return found
+
+
+def body(cells, entries, names=None, ports=None, probes=False, prefix="", loads=None):
+    """Element and measure lines of every arc of every cell, every measured path ahead of every second-level load.
+
+    names maps a cell to the subcircuit used and ports to its port order. loads, from capacitances(), makes
+    each group of second-level copies a capacitor of FANOUT inputs of the pin that they are driven on."""
     names, ports = names or {}, ports or {}
-    paths, loads, meas = [], [], []
+    paths, seconds, meas = [], [], []
     for cell in cells:
         entry, order_of_ports = entries[cell], ports.get(cell) or order(cell)
         for name, arc in labelled(entry):
             tag = f"{prefix}{cell.removeprefix('jv_')}_{name}"
-            path, second = chain(tag, names.get(cell, cell), order_of_ports, entry, arc, probes)
+            load = None
+            if loads is not None:
+                if arc.related not in loads.get(cell, {}):
+                    raise BalanceError(f"{cell}: no capacitance of pin {arc.related} for the second-level loads")
+                load = FANOUT * loads[cell][arc.related]
+            path, second = chain(tag, names.get(cell, cell), order_of_ports, entry, arc, probes, load)
             paths += path
-            loads += second
+            seconds += second
             meas += measures(tag, arc, probes)
-    return paths + loads, meas
+    return paths + seconds, meas
 
 
-def deck(entries=None, cells=CELLS):
+def deck(entries=None, cells=CELLS, load_liberty=LOAD_LIBERTY):
     entries = entries or library()
-    title = "the central logic cells" if cells == CELLS else "the other logic cells"
-    lines, meas = body(drawn(entries, cells), entries)
+    central = cells == CELLS
+    cells = drawn(entries, cells)
+    lines, meas = body(cells, entries, loads=capacitances(load_liberty, cells))
     return "\n".join([
-        f"* FO4 rise and fall delay balance of {title}",
-        f"* Generated by python3 -m benches.balance deck{'' if cells == CELLS else ' --others'} from cells/library.toml; do not edit.",
+        f"* FO4 rise and fall delay balance of {'the central' if central else 'the other'} logic cells",
+        f"* Generated by python3 -m benches.balance deck{'' if central else ' --others'} from cells/library.toml and "
+        "the committed tt Liberty; do not edit.",
         ".option klu", "vsupply vdd 0 {vdd}", *lines, f".tran {STEP}p {STOP:.4g}n", *meas, ".end", ""])
 
 

@@ -140,6 +140,76 @@ class DeckTest(unittest.TestCase):
             balance.body(["jv_inv_1"], entries("jv_inv_1"), ports=ports)
 
 
+# SECOND-LEVEL LOADS
+class SecondLoadTest(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.path = Path(folder.name) / "javot.lib"
+        liberty_cells.write(self.path, ["jv_inv_1", "jv_nand2_1"])
+        self.cells = entries("jv_inv_1", "jv_nand2_1")
+
+    def set_capacitance(self, cell, pin, value):
+        """Rewrites one input pin's capacitance, in pF, or removes it where value is None."""
+        text = self.path.read_text()
+        start = text.index(f'pin ("{pin}")', text.index(f'cell ("{cell}")'))
+        line = re.compile(r"\n\s*capacitance : [^;]*;").search(text, start)
+        self.path.write_text(text[:line.start()] + ("" if value is None else f"\n            capacitance : {value};") + text[line.end():])
+
+    def capacitors(self, lines, tag):
+        return [float(line.split()[3]) for line in lines if line.startswith(f"c{tag}_")]
+
+    def test_capacitor_is_four_inputs_of_the_driven_pin(self):
+        for a, b in ((0.0019, 0.0024), (0.0024, 0.0019)):
+            with self.subTest(a=a, b=b):
+                self.set_capacitance("jv_nand2_1", "A", a)
+                self.set_capacitance("jv_nand2_1", "B", b)
+                loads = balance.capacitances(self.path, ["jv_nand2_1"])
+                lines, _ = balance.body(["jv_nand2_1"], self.cells, ports=standin_ports(), loads=loads)
+                for label, pin_capacitance in (("a", a), ("b", b)):
+                    found = self.capacitors(lines, f"nand2_1_{label}")
+                    self.assertEqual(len(found), balance.FANOUT)
+                    for value in found:
+                        self.assertAlmostEqual(value / (4 * pin_capacitance * 1e-12), 1, places=5)
+
+    def test_capacitor_replaces_the_copies(self):
+        loads = balance.capacitances(self.path, ["jv_inv_1"])
+        lines, _ = balance.body(["jv_inv_1"], self.cells, ports=standin_ports(), loads=loads)
+        instances = [line for line in lines if line.startswith("xinv_1_a_")]
+        self.assertEqual(len(instances), 1 + 3 * balance.FANOUT)
+        nets = {line.split()[1] for line in lines if line.startswith("cinv_1_a_")}
+        self.assertEqual(nets, {f"inv_1_a_l{first}" for first in range(balance.FANOUT)})
+
+    def test_real_copies_write_no_capacitor(self):
+        lines, _ = balance.body(["jv_inv_1", "jv_nand2_1"], self.cells, ports=standin_ports())
+        self.assertEqual([line for line in lines if line.startswith("c")], [])
+        self.assertEqual(sum(line.startswith("xinv_1_a_load0_") for line in lines), balance.FANOUT)
+
+    def test_missing_pin_capacitance_fails(self):
+        self.set_capacitance("jv_nand2_1", "B", None)
+        with self.assertRaisesRegex(BalanceError, "jv_nand2_1 pin B has no capacitance"):
+            balance.capacitances(self.path, ["jv_nand2_1"])
+
+    def test_pin_missing_from_the_loads_fails(self):
+        loads = balance.capacitances(self.path, ["jv_nand2_1"])
+        del loads["jv_nand2_1"]["B"]
+        with self.assertRaisesRegex(BalanceError, "no capacitance of pin B"):
+            balance.body(["jv_nand2_1"], self.cells, ports=standin_ports(), loads=loads)
+
+    def test_cell_missing_from_the_liberty_fails(self):
+        liberty_cells.write(self.path, ["jv_inv_1"])
+        with self.assertRaisesRegex(BalanceError, "no cell jv_nand2_1"):
+            balance.deck(self.cells, load_liberty=self.path)
+
+    def test_deck_takes_the_committed_tt_liberty(self):
+        text = balance.deck(entries(*balance.CELLS))
+        committed = balance.capacitances(balance.LOAD_LIBERTY, ["jv_maj3_1"])["jv_maj3_1"]
+        for label, pin in (("a_b0c1", "A"), ("b_a1c0", "B"), ("c_a0b1", "C")):
+            found = self.capacitors(text.splitlines(), f"maj3_1_{label}")
+            self.assertEqual(len(found), balance.FANOUT)
+            self.assertAlmostEqual(found[0] / (4 * committed[pin]), 1, places=5)
+
+
 # FIGURES
 class FigureTest(unittest.TestCase):
     def setUp(self):
