@@ -10,9 +10,12 @@ OTHERS = ("jv_buf_2",)              # the second deck, at tt and ss only
 KIT = {"jv_inv_1": "sky130_fd_sc_hd__inv_1", "jv_nand2_1": "sky130_fd_sc_hd__nand2_1", "jv_maj3_1": "sky130_fd_sc_hd__maj3_1"}
 FANOUT = 4
 EDGE = 0.1                          # ns, 0 to 100% ramp of the launch source
-RISE_AT = 0.5                       # ns
-FALL_AT = 2.5                       # ns
-STOP = 4.5                          # ns
+RISE_AT = 0.2                       # ns
+
+# The falling launch stays 2 ns after the rising one. jv_maj3_1's floating mirror node keeps the charge that
+# the rising edge coupled in, and a gap of 1.3 ns moved its arcs' skews by up to 0.35 points.
+FALL_AT = 2.2                       # ns
+STOP = 3.7                          # ns, 0.2 ns past the last measured crossing at ss
 STEP = 5                            # ps; 20 ps moves the inverter skew by a point
 LIMIT = 10.0                        # %, the specification's bound, for the printed misses
 DECK = ROOT / "benches" / "balance.sp"
@@ -119,10 +122,10 @@ def measures(prefix, arc, probes=False):
         f".meas tran {prefix}_slew_fall trig {inp} val={high} fall=1 targ {inp} val={low} fall=1",
         f".meas tran {prefix}_out_rise trig {out} val={low} rise=1 targ {out} val={high} rise=1",
         f".meas tran {prefix}_out_fall trig {out} val={high} fall=1 targ {out} val={low} fall=1",
-        f".meas tran {prefix}_charge integ i(v{prefix}_dut) from={RISE_AT - 0.25:.4g}n to={STOP - 0.1:.4g}n",
+        f".meas tran {prefix}_charge integ i(v{prefix}_dut) from={RISE_AT - 0.1:.4g}n to={STOP - 0.1:.4g}n",
     ]
     if probes:
-        lines.append(f".meas tran {prefix}_probe_charge integ i(v{prefix}_probe) from={RISE_AT - 0.25:.4g}n to={FALL_AT - 0.1:.4g}n")
+        lines.append(f".meas tran {prefix}_probe_charge integ i(v{prefix}_probe) from={RISE_AT - 0.1:.4g}n to={FALL_AT - 0.1:.4g}n")
     return lines
 
 
