@@ -109,8 +109,10 @@ def chain(prefix, subckt, ports, entry, arc, probes=False, load=None):
     return path, loads
 
 
-def measures(prefix, arc, probes=False):
-    """tplh, tphl and the 20% to 80% times of the input and output of the cell under test; its input rises first."""
+def measures(prefix, arc, probes=False, stop=STOP):
+    """tplh, tphl and the 20% to 80% times of the input and output of the cell under test; its input rises first.
+
+    The supply charge of the cell under test is integrated up to 0.1 ns before stop."""
     half, low, high = "{vdd*0.5}", "{vdd*0.2}", "{vdd*0.8}"
     inp, out = f"v({prefix}_in)", f"v({prefix}_out)"
     rising_out_on = "rise" if arc.sense == "positive_unate" else "fall"
@@ -122,7 +124,7 @@ def measures(prefix, arc, probes=False):
         f".meas tran {prefix}_slew_fall trig {inp} val={high} fall=1 targ {inp} val={low} fall=1",
         f".meas tran {prefix}_out_rise trig {out} val={low} rise=1 targ {out} val={high} rise=1",
         f".meas tran {prefix}_out_fall trig {out} val={high} fall=1 targ {out} val={low} fall=1",
-        f".meas tran {prefix}_charge integ i(v{prefix}_dut) from={RISE_AT - 0.1:.4g}n to={STOP - 0.1:.4g}n",
+        f".meas tran {prefix}_charge integ i(v{prefix}_dut) from={RISE_AT - 0.1:.4g}n to={stop - 0.1:.4g}n",
     ]
     if probes:
         lines.append(f".meas tran {prefix}_probe_charge integ i(v{prefix}_probe) from={RISE_AT - 0.1:.4g}n to={FALL_AT - 0.1:.4g}n")
@@ -147,7 +149,7 @@ def capacitances(path, cells):
     return found
 
 
-def body(cells, entries, names=None, ports=None, probes=False, prefix="", loads=None):
+def body(cells, entries, names=None, ports=None, probes=False, prefix="", loads=None, stop=STOP):
     """Element and measure lines of every arc of every cell, every measured path ahead of every second-level load.
 
     names maps a cell to the subcircuit used and ports to its port order. loads, from capacitances(), makes
@@ -166,7 +168,7 @@ def body(cells, entries, names=None, ports=None, probes=False, prefix="", loads=
             path, second = chain(tag, names.get(cell, cell), order_of_ports, entry, arc, probes, load)
             paths += path
             seconds += second
-            meas += measures(tag, arc, probes)
+            meas += measures(tag, arc, probes, stop)
     return paths + seconds, meas
 
 

@@ -20,6 +20,7 @@ RING_STAGES = 7
 RING_STOP = 12.0                    # ns
 RING_SETTLE = 4.0                   # ns before the ring is measured
 RING_STEP = 2                       # ps
+CHAIN_STOP = balance.STOP + 1.0     # ns; the kit's maj3_1 falls after the balance bench's stop at ss
 WORK = ROOT / "build" / "study" / "sizing"
 KIT = ROOT / "build" / "study" / "kit"
 CONFIG = ROOT / "study" / "sizing.toml"
@@ -130,20 +131,25 @@ def session(corner, netlists, kit):
         control += ring_measures(f"{tag(width)}_ring")
         path, loads = balance.chain(f"{tag(width)}_fo4", subckt, ports, inverter, arc)
         chains += path + loads
-        measures += balance.measures(f"{tag(width)}_fo4", arc)
+        measures += balance.measures(f"{tag(width)}_fo4", arc, stop=CHAIN_STOP)
     if corner in TABLE_CORNERS:
         cells = balance.drawn(entries)
         chains += [f'.include "{characterize.EXTRACTED / (cell + ".spice")}"' for cell in cells]
         chains += [f'.include "{kit[balance.KIT[cell]]}"' for cell in balance.CELLS]
-        body, meas = balance.body(cells, entries, probes=True)
+        body, meas = balance.body(cells, entries, probes=True, stop=CHAIN_STOP)
+        chains += body
+        measures += meas
+        body, meas = balance.body(cells, entries, prefix="capacitor_", loads=balance.capacitances(balance.LOAD_LIBERTY, cells),
+                                  stop=CHAIN_STOP)
         chains += body
         measures += meas
         kit_ports = {cell: spice.ports(kit[balance.KIT[cell]], balance.KIT[cell]) for cell in balance.CELLS}
-        body, meas = balance.body(balance.CELLS, entries, names=balance.KIT, ports=kit_ports, probes=True, prefix="kit_")
+        body, meas = balance.body(balance.CELLS, entries, names=balance.KIT, ports=kit_ports, probes=True, prefix="kit_",
+                                  stop=CHAIN_STOP)
         chains += body
         measures += meas
     rings += [f".tran {RING_STEP}p {RING_STOP}n", ".end"]
-    chains += [f".tran {balance.STEP}p {balance.STOP}n", *measures, ".end"]
+    chains += [f".tran {balance.STEP}p {CHAIN_STOP:.4g}n", *measures, ".end"]
     deck = [f"* sizing study at {corner}", ".control", "set num_threads=1", "set ngbehavior=hsa", "source rings.cir", "run", *control,
             "source chains.cir", "run", "quit", ".endc", ".end"]
     return {"rings.cir": "\n".join(rings) + "\n", "chains.cir": "\n".join(chains) + "\n", "session.sp": "\n".join(deck) + "\n"}
@@ -241,6 +247,21 @@ def slew_skews(path, cells, entries):
     return found
 
 
+# SECOND-LEVEL LOADS
+def load_rows(found, cells, entries):
+    """[cell, arc, skew with copies, skew with capacitors, change] of every arc, signed %."""
+    rows = []
+    for cell in cells:
+        for label, _ in balance.labelled(entries[cell]):
+            skews = []
+            for prefix in ("", "capacitor_"):
+                tag_ = f"{prefix}{cell.removeprefix('jv_')}_{label}"
+                tplh, tphl = (spice.need(found, f"{tag_}_{edge}") for edge in ("tplh", "tphl"))
+                skews.append(100 * (tplh - tphl) / ((tplh + tphl) / 2))
+            rows.append([cell, label, f"{skews[0]:+.3f}", f"{skews[1]:+.3f}", f"{skews[1] - skews[0]:+.3f}"])
+    return rows
+
+
 # KIT COMPARISON
 def kit_area(name):
     path = Path(os.environ.get("PDK_ROOT", "")) / KIT_LEF
@@ -281,7 +302,7 @@ def signed(value):
     return f"{value:+.1f}"
 
 
-def document(results, slews, kit_rows):
+def document(results, slews, kit_rows, loads):
     """The text of doc/sizing.rst from the study's figures."""
     widths = {corner: balanced_widths(results[corner]) for corner in CORNERS}
     library_rows = {corner: next(row for row in results[corner] if row["width"] == LIBRARY_WIDTH) for corner in CORNERS}
@@ -314,7 +335,10 @@ def document(results, slews, kit_rows):
         "(Subthreshold Design Space Exploration for Gaussian Normal Basis Multiplier, Section III.A), with rise and "
         "fall times taken from 10% to 90% on one node after 4 ns. The FO4 chain is the balance bench's own: the "
         "inverter is driven by a copy that also drives three more, and drives four copies that are each loaded by four "
-        "more. Delays are taken at 50%, and skew is (tplh - tphl) over their mean.",
+        "more. Delays are taken at 50%, and skew is (tplh - tphl) over their mean. The study keeps these sixteen "
+        "second-level copies, because it runs at corners and widths that have no committed Liberty. The balance "
+        "bench replaces each group of four by a capacitor of four input capacitances from the committed tt Liberty, "
+        "and the section on second-level loads below gives the difference.",
         "",
     ]
     for corner in CORNERS:
@@ -403,6 +427,18 @@ def document(results, slews, kit_rows):
         "driver and its loads switch. The bench row balance_inv_liberty bounds the difference for jv_inv_1's delays "
         "and transitions.",
         "",
+        "Second-level loads",
+        "------------------",
+        "",
+        "Each arc of the library cells was run twice in the same session, once with the sixteen second-level copies "
+        "and once with the balance bench's capacitors, four times the committed tt Liberty capacitance of the pin "
+        "that each group is driven on. The capacitors take no Miller charge from the load's switching output, and "
+        "at ss their value is about 2% high. Signed skew in %, and the change in points:",
+        "",
+    ]
+    for corner, rows in loads.items():
+        text += [f"Corner {corner}:", "", *table(["cell", "arc", "copies", "capacitors", "change"], rows), ""]
+    text += [
         "Against the kit",
         "---------------",
         "",
@@ -442,7 +478,7 @@ def main(argv=None):
                 found = dict(zip(decks, pool.map(lambda corner: simulate(corner, decks[corner]), decks)))
         results = {corner: sweep(found[corner]) for corner in CORNERS}
         cells = balance.drawn(entries)
-        slews, kit_rows = {}, {}
+        slews, kit_rows, loads = {}, {}, {}
         for corner in TABLE_CORNERS:
             path = ROOT / characterize.corners()[corner]["lib"][0]
             chain = {}
@@ -455,6 +491,7 @@ def main(argv=None):
                     inputs += [spice.need(found[corner], f"{prefix}_slew_{edge}") * 1e9 for edge in ("rise", "fall")]
             chain["slew"] = sum(inputs) / len(inputs)
             slews[corner] = (slew_skews(path, cells, entries), chain)
+            loads[corner] = load_rows(found[corner], cells, entries)
             rows = []
             for cell in balance.CELLS:
                 kit_figures = comparison(found[corner], cell, entries, prefix="kit_")
@@ -466,7 +503,7 @@ def main(argv=None):
                     rows.append([cell, "not drawn", "", "", "", ""])
                 rows.append([balance.KIT[cell], *(f"{value:.1f}" for value in kit_figures), f"{kit_area(balance.KIT[cell]):.2f}"])
             kit_rows[corner] = rows
-        Path(options.out).write_text(document(results, slews, kit_rows))
+        Path(options.out).write_text(document(results, slews, kit_rows, loads))
     except (StudyError, balance.BalanceError, spice.SpiceError, liberty.LibertyError, OSError) as error:
         print(f"study.sizing: {error}", file=sys.stderr)
         return 1

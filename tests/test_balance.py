@@ -123,6 +123,13 @@ class DeckTest(unittest.TestCase):
             self.assertEqual(order, ["shape", "shape_load0", "shape_load1", "shape_load2", "driver", "side0", "side1", "side2",
                                      "dut", "load0", "load1", "load2", "load3"])
 
+    def test_charge_window_follows_the_stop(self):
+        arc = balance.labelled(entries("jv_inv_1")["jv_inv_1"])[0][1]
+        for stop, end in ((balance.STOP, f"to={balance.STOP - 0.1:.4g}n"), (4.7, "to=4.6n")):
+            charge = next(line for line in balance.measures("inv_1_a", arc, stop=stop) if "_charge " in line)
+            self.assertTrue(charge.endswith(end), charge)
+        self.assertLess(balance.FALL_AT, balance.STOP)
+
     def test_side_input_tied_high(self):
         cells = entries("jv_nand2_1")
         lines, _ = balance.body(["jv_nand2_1"], cells, ports=standin_ports())
