@@ -8,39 +8,96 @@ Balance
 -------
 
 The balance bench holds an FO4 chain for every arc of the three central logic cells (jv_inv_1,
-jv_nand2_1 and jv_maj3_1): a launch source, a shaping stage, a driver that also drives three more
-copies, the cell under test, and four loads that are each loaded by four more. Its deck,
-``benches/balance.sp``, is written by ``python3 -m benches.balance deck`` and committed. signoff
-runs the deck at tt, at ss and in the 30 mismatch samples at tt, and ``python3 -m benches.balance
-post`` prints each arc's tplh, tphl and skew, each cell's worst skew (``CELL_skew_pct``), and
-jv_inv_1's delays and transitions against the corner's committed Liberty
-(``jv_inv_1_liberty_error_pct``).
+jv_nand2_1 and jv_maj3_1): a launch source, a shaping stage that also drives three more copies, a
+driver that also drives three more copies, the cell under test, and four first-level loads. Each
+first-level load drives a capacitor of four input capacitances of the pin that it is driven on,
+from the committed tt Liberty, in place of four more copies. Its deck, ``benches/balance.sp``, is
+written by ``python3 -m benches.balance deck`` and committed. signoff runs the deck at tt, at ss
+and in the 30 mismatch samples at tt, and ``python3 -m benches.balance post`` prints each arc's
+tplh, tphl and skew, each cell's worst skew (``CELL_skew_pct``), and jv_inv_1's delays and
+transitions against the corner's committed Liberty (``jv_inv_1_liberty_error_pct``).
 
 The central cells' deck also runs the 30 mismatch samples at tt, so it holds the three central
 logic cells only. Balance rows of the cells drawn later go on a second deck that runs at tt and ss
 without samples, so that the samples' cost does not grow with the library.
 
-The bench's share of ``signoff run`` is 32 runs of the deck, about 2,400 kit transistors each,
-and it misses the plan's 6 minutes on two cores. signoff already reads each deck in ngspice's
-``hsa`` compatibility mode (its run logs say so), in which the kit's transistors are set up in
-seconds, so nearly all of a run is the transient. The transient is held at 5 ps steps over
-4.5 ns, about 920 time points:
+Second-level loads and the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- at tt a 1 ps step gives jv_inv_1 a skew of 0.64%, the 5 ps step 0.62% and a 10 ps step 0.43%,
-  past the 0.2 points by which the bench may move,
-- a window that ends at 3.3 ns cuts off jv_maj3_1's falling output,
-- device bypass (``.option bypass=1``) moved the skews and took as long,
-- saving only the measured vectors took as long.
+The capacitors stand for 144 of the 261 instances that the deck held at commit f070096. One deck
+serves both corners, so at ss the tt capacitances are about 2% high. The sizing study keeps real
+copies and tabulates both loads side by side (the sizing note).
 
-The spec check of ``signoff run``, nearly all of it the balance bench, on a clean clone with
-``taskset -c 0,1``:
+The kit draws each device's mismatch in netlist order. The deck therefore lists every arc's
+measured path (shaping stage and its loads, driver, side copies, cell under test, first-level
+loads) ahead of every second-level load, so that a change to the loads re-draws no measured
+device. Introducing that order re-drew the samples once, with no change of circuit.
+
+The rising edge is launched at 0.2 ns and the falling one at 2.2 ns, and the run stops at 3.7 ns,
+0.2 ns past the last measured crossing at ss. The 2 ns between the two launches stays, because
+jv_maj3_1's floating mirror node keeps the charge that the rising edge coupled onto it. A gap of
+1.3 ns moved jv_maj3_1's arcs by up to 0.35 points at ss, and 1.0 ns by up to 0.63. Moving the
+launch from 0.5 to 0.2 ns and the stop from 4.5 to 3.7 ns changed no skew in its third decimal.
+
+Nominal skews, worst arc per cell, from ``signoff sim signoff/javot.toml balance`` at each commit:
+
+==========  ======  =======================  ===================  ========================
+cell        corner  f070096, 16 copies       ae26ec9, capacitors  2c91430, shorter window
+==========  ======  =======================  ===================  ========================
+jv_inv_1    tt      0.623%                   0.535%               0.535%
+jv_nand2_1  tt      4.170%                   4.218%               4.218%
+jv_maj3_1   tt      4.176%                   4.176%               4.176%
+jv_inv_1    ss      1.211%                   1.325%               1.325%
+jv_nand2_1  ss      2.788%                   2.726%               2.726%
+jv_maj3_1   ss      3.071%                   3.071%               3.071%
+==========  ======  =======================  ===================  ========================
+
+No arc moved by more than 0.114 points (jv_inv_1 at ss). The jv_maj3_1 arcs moved by less than
+0.001, because the output stage isolates the input from the load. The window's figures at
+2c91430 come from one ngspice run of the composed deck at each corner, the others from
+``signoff sim``.
+
+The mismatch samples at tt, as the stretch rows report them:
+
+====================================  ===================  ===================  ===================
+deck                                  jv_inv_1             jv_nand2_1           jv_maj3_1
+====================================  ===================  ===================  ===================
+f070096                               8 over 10%, 16.6%    17 over 10%, 23.1%   24 over 10%, 21.3%
+2b26045, measured paths first         6 over 10%, 19.4%    16 over 10%, 24.7%   23 over 10%, 21.1%
+ae26ec9, capacitors                   6 over 10%, 19.3%    16 over 10%, 24.6%   23 over 10%, 21.1%
+2c91430, shorter window               6 over 10%, 19.3%    16 over 10%, 24.6%   23 over 10%, 21.1%
+====================================  ===================  ===================  ===================
+
+The second row is a new draw of the samples, not a change of the cells. Between the second and
+third rows, the same samples moved each arc by at most 0.119 points (jv_inv_1, sample 3), 0.076
+(jv_nand2_1 A) and 0.053 (jv_nand2_1 B), and jv_maj3_1's arcs by at most 0.002. The nominal runs
+moved the same arcs by 0.088 to 0.114, 0.044 to 0.062 and 0.042 to 0.048, so the samples move by
+about as much as the nominal runs, and in 64 of the 270 sample arcs by a little more than the tt
+nominal run.
+
+Time
+~~~~
+
+The deck holds about 1,070 kit transistors, 88% of them in the six jv_maj3_1 arcs, and runs about
+740 time points at the 5 ps step. One run alone on one core of this machine takes 37 s, of which
+30 s are the transient and 7 s setting up the kit's models. The 32 runs are then about 590 s on
+two cores, against the plan's 6 minutes.
+
+- A 7.5 ps step saves 14% of the transient and moves jv_inv_1 by 0.08 points. A 10 ps step saves
+  37% and moves it by 0.18, on top of the capacitors' 0.09 to 0.11.
+- Gear integration at 5 ps takes as long and moves jv_inv_1 by 0.06 points, and at 10 ps by 0.33.
+- The step, not the error control, sets every time point: ``trtol=1`` changes no figure.
+- Device bypass moved the skews and took as long, and saving only the measured vectors took as
+  long (earlier trials).
+
+The balance share of the spec check of ``signoff run``, on a clean clone with ``taskset -c 0,1``
+(run times summed over the bench's runs and halved):
 
 =====================================================  ==================
-run                                                    spec check
+run                                                    balance share
 =====================================================  ==================
-commit 60fb805, the deck                               1237 s
-commit 622b5b3, the same deck run by a command in      1291 s
-``hsa`` mode, since undone                             
+commit f070096, 16 copies per arc, 4.5 ns              about 980 s of 1222 s
+commit 2c91430, capacitors, 3.7 ns                     657 s
 =====================================================  ==================
 
 Rings

@@ -49,14 +49,14 @@ First review
      - ``make study`` (sizing note): on the extracted layout the ring balances at 0.69 um per
        finger at tt and 0.65 um at ss, and the FO4 chain at 0.59 and 0.63 um. The failing case did
        not reproduce there: at 0.7 um the FO4 skew is -5.5% at tt and -3.1% at ss. The balance
-       bench in ``signoff run`` gives jv_inv_1 0.6% at tt and 1.2% at ss, and jv_nand2_1 4.2% and
-       2.8%.
+       bench in ``signoff run`` gives jv_inv_1 0.5% at tt and 1.3% at ss, and jv_nand2_1 4.2% and
+       2.7%.
    * - 5
      - Halving a folded pfet leaves a 0.335 um finger with no model, so the fault copy crashes.
      - serious
      - The patch removes one of the two 0.6 um pfet fingers of jv_inv_1, in layout and schematic.
      - ``[[fault]]`` inv_half_pfet in ``signoff run``: caught by spec:balance_inv at 14.1% (tt) and
-       11.7% (ss), a figure and not an error.
+       11.9% (ss), a figure and not an error.
    * - 6
      - GDS is not committed, so a fault patch on a layout script leaves the old GDS in the copy.
      - serious
@@ -182,7 +182,7 @@ two more cases.
      - The central cells' deck holds jv_inv_1, jv_nand2_1 and jv_maj3_1 only. Balance rows of later
        cells go on a second deck at tt and ss without samples.
      - The second deck is written with the first cell that is not central. The central deck's
-       share of ``signoff run`` on two cores is 1237 s (the bench note), over the plan's 6 minutes
+       share of ``signoff run`` on two cores is 657 s (the bench note), over the plan's 6 minutes
        and open as ``plan:budget:balance``.
    * - 3
      - A linear sweep in 10 mV steps from 1.8 V down to where the rings die is about 150 runs per ring
@@ -202,3 +202,47 @@ two more cases.
      - ``tests/test_liberty.py`` and ``tests/test_ring.py`` on a library whose default and ``when``
        arcs differ; the maj3 ring's period is within 2.2% (tt) and 1.7% (ss) of its Liberty sum in
        the ring bench.
+
+Fourth review
+-------------
+
+A fourth reading, of the change that turns the balance bench's second-level loads into capacitors,
+worked it through the decks that ``signoff run`` composes at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Capacitor loads alone bring a round of two runs on two cores to about 27 s, so the 16 rounds
+       take 400 to 435 s against the plan's 6 minutes.
+     - serious
+     - The window shrinks as well. The rising launch moves to 0.2 ns and the run stops 1.5 ns after
+       the falling launch. The 2 ns between the two launches stays, because jv_maj3_1's floating
+       mirror node keeps charge from the rising edge and a 1.3 ns gap moved its skews by up to
+       0.35 points. ``plan:budget:balance`` stays open until a timed run meets the budget.
+     - The bench's share of ``signoff run`` on two cores, in the bench note.
+   * - 2
+     - The kit draws each device's mismatch in netlist order, so removing the second-level copies
+       re-draws every later device's sample. In one sample at tt jv_nand2_1 moved from 10.02% to
+       6.50% and a jv_maj3_1 arc from 0.80% to 13.00% with no change of circuit.
+     - serious
+     - The deck lists every arc's measured path ahead of every second-level load, in a commit of its
+       own that is stated as a re-draw of the samples.
+     - ``tests/test_balance.py`` requires every measured device ahead of every second-level load.
+       Per-sample skews before and after the capacitors are in the bench note.
+   * - 3
+     - The sizing study builds its chains with the bench's writer at corners (sf, fs) and widths that
+       have no committed Liberty, and lists the kit's cells, whose ss capacitance at 25 C and 1.8 V
+       the kit does not ship. A writer that always takes capacitance from the committed Liberty stops
+       ``make study``.
+     - serious
+     - The second-level load is an argument of the chain writer. The balance decks take capacitors
+       and the study keeps real copies.
+     - ``make study``, whose note tabulates the library cells' skews with copies and with capacitors
+       at tt and ss.
