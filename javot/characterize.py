@@ -14,6 +14,7 @@ from .rules import CORNERS, RuleError, corners, library, library_name, load
 
 SLEWS = (0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5)  # ns, 20% to 80%
 LOAD_POINTS = 7
+LOAD_FLOOR = 0.5                    # of one jv_inv_1 input, the lightest load; under every drawn cell's input
 MAX_TRANSITION = 1.5                # ns
 PROBE_LOADS = (0.1, 0.2)            # pF
 FIRST_EDGE = 0.5                    # ns, start of the first input ramp
@@ -283,7 +284,8 @@ def plan(cells, entries):
 
 
 def load_expression(cell, point):
-    return f"{{cmin*pow(cmax_{cell}/cmin,{point}/{LOAD_POINTS - 1})}}"
+    floor = f"{LOAD_FLOOR:g}*cmin"
+    return f"{{{floor}*pow(cmax_{cell}/({floor}),{point}/{LOAD_POINTS - 1})}}"
 
 
 def shared(tables):
@@ -441,7 +443,7 @@ def need(found, name):
 
 
 def load_axis(cmin, cmax):
-    """pF, from one jv_inv_1 input to the load that reaches MAX_TRANSITION."""
+    """pF, from the lightest load cmin to the load that reaches MAX_TRANSITION."""
     if not 0 < cmin < cmax / 4:
         raise CharacterizeError(f"load axis from {cmin} to {cmax} pF is empty or reversed")
     return [cmin ** (1 - point / (LOAD_POINTS - 1)) * cmax ** (point / (LOAD_POINTS - 1)) for point in range(LOAD_POINTS)]
@@ -465,11 +467,11 @@ def figures(found, copy, window, edge, load, vdd):
 def collect(found, corner, cells, entries, tables, leaks, limits=()):
     """Tables, capacitances, leakage and a latch's constraints of each cell, in ns, pF, pJ and nW."""
     vdd = corner["vdd"]
-    cmin = need(found, "probe_cmin") * 1e12
+    floor = LOAD_FLOOR * need(found, "probe_cmin") * 1e12
     results = {}
     for name in cells:
         entry = entries[name]
-        loads = load_axis(cmin, need(found, f"probe_cmax_{name}") * 1e12)
+        loads = load_axis(floor, need(found, f"probe_cmax_{name}") * 1e12)
         results[name] = {"entry": entry, "slews": list(SLEWS), "loads": loads, "arcs": {}, "capacitance": {}, "leakage": {}}
     for copy in tables:
         load = results[copy.cell]["loads"][copy.load]
@@ -504,7 +506,19 @@ def collect(found, corner, cells, entries, tables, leaks, limits=()):
     for name, constraints in latch_constraints(found, limits).items():
         results[name]["constraints"] = constraints
         results[name]["constraint_slews"] = list(LATCH_SLEWS)
+    under_floor(results, floor)
     return results
+
+
+def under_floor(results, floor):
+    """Fails where an input pin is lighter than the first load, so that a cell driving it would be looked up
+    below the tables."""
+    for name, result in results.items():
+        for pin, edges in result["capacitance"].items():
+            for edge, values in edges.items():
+                if min(values) < floor:
+                    raise CharacterizeError(f"{name} pin {pin}: {edge} {min(values):.6g} pF is under the first load, "
+                                            f"{floor:.6g} pF")
 
 
 # LATCHES

@@ -99,12 +99,12 @@ class CollectTest(unittest.TestCase):
             f"{copy.tag}_u2": 0.2, f"{copy.tag}_v2": 0.2 - 5.4e-15 * meter,
         }
 
-    def collect(self, name, slew=0, load=0, simulated=2e-15, changes=None):
+    def collect(self, name, slew=0, load=0, simulated=1.5e-15, changes=None):
         entries = rules.library()
         table_arc = logic.arcs(entries[name])[0]
         copy = Copy(0, name, arc=table_arc, slew=slew, load=load)
         leak = Copy(1, name, state=logic.states(entries[name])[0])
-        found = self.found(copy) | {"probe_cmin": 2e-15, f"probe_cmax_{name}": 1.5e-13, "load_k0": simulated, "i(vs1)": -2e-12}
+        found = self.found(copy) | {"probe_cmin": 3e-15, f"probe_cmax_{name}": 1.5e-13, "load_k0": simulated, "i(vs1)": -2e-12}
         result = characterize.collect(found | (changes or {}), self.CORNER, [name], entries, [copy], [leak])[name]
         return table_arc, result
 
@@ -144,7 +144,7 @@ class CollectTest(unittest.TestCase):
 
         # only the rising edge gives up the load's C V^2
         self.assertAlmostEqual(tables["fall_power"][0][0], 1e-14 * VDD * 1e12, places=9)
-        self.assertAlmostEqual(tables["rise_power"][0][0], 3e-14 * VDD * 1e12 - 0.002 * VDD ** 2, places=9)
+        self.assertAlmostEqual(tables["rise_power"][0][0], 3e-14 * VDD * 1e12 - 0.0015 * VDD ** 2, places=9)
 
     def test_positive_unate_rises_in_first_window(self):
         table_arc, result = self.collect("jv_buf_2")
@@ -157,7 +157,29 @@ class CollectTest(unittest.TestCase):
         self.assertAlmostEqual(result["capacitance"]["A"]["rise_capacitance"][0], 0.002, places=12)
         self.assertAlmostEqual(result["capacitance"]["A"]["fall_capacitance"][0], 0.003, places=12)
         self.assertAlmostEqual(result["leakage"][(("A", 0),)], 2e-12 * VDD * 1e9, places=12)
-        self.assertAlmostEqual(result["loads"][0], 0.002, places=15)
+        self.assertAlmostEqual(result["loads"][0], characterize.LOAD_FLOOR * 0.003, places=15)
+        self.assertEqual(characterize.LOAD_FLOOR, 0.5)
+
+    def test_input_under_the_first_load_fails(self):
+        # one jv_inv_1 input of 3 fF puts the first load at 1.5 fF
+        for rise, fall in ((1.49e-15, 3e-15), (3e-15, 1.49e-15)):
+            changes = {"k0_v1": 0.1 + rise * VDD / characterize.METER, "k0_v2": 0.2 - fall * VDD / characterize.METER}
+            with self.subTest(rise=rise, fall=fall), self.assertRaisesRegex(characterize.CharacterizeError, "pin A: .* under the first load"):
+                self.collect("jv_inv_1", slew=characterize.CAPACITANCE_POINT[0], changes=changes)
+        changes = {"k0_v1": 0.1 + 1.51e-15 * VDD / characterize.METER}
+        _, result = self.collect("jv_inv_1", slew=characterize.CAPACITANCE_POINT[0], changes=changes)
+        self.assertAlmostEqual(result["capacitance"]["A"]["rise_capacitance"][0], 0.00151, places=12)
+
+    def test_least_pin_of_several_is_judged(self):
+        results = {"jv_nand2_1": {"capacitance": {"A": {"rise_capacitance": [0.002], "fall_capacitance": [0.002]},
+                                                  "B": {"rise_capacitance": [0.002], "fall_capacitance": [0.002]}}}}
+        for pin in ("A", "B"):
+            light = {name: {edge: list(values) for edge, values in edges.items()} for name, edges in results["jv_nand2_1"]["capacitance"].items()}
+            light[pin]["fall_capacitance"] = [0.00099]
+            with self.subTest(pin=pin), self.assertRaisesRegex(characterize.CharacterizeError, f"jv_nand2_1 pin {pin}: fall_capacitance"):
+                characterize.under_floor({"jv_nand2_1": {"capacitance": light}}, 0.001)
+        characterize.under_floor(results, 0.002)
+        characterize.under_floor({"jv_tie_1": {"capacitance": {}}}, 0.002)
 
 
 # ENERGY
