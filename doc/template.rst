@@ -195,6 +195,7 @@ jv_nand2_1    p 0.75 um each, one finger; n 0.42 um series stack     3      nand
 jv_maj3_1     p 0.875 um, n 0.42 um, one finger each; inverter       9      maj3_1         8
               p 0.84 um and n 0.42 um in its own strip
 jv_dice_1     23 fingers of 0.42 um and one 0.84 um pfet, see below  29     dlxtp_1        12
+jv_tie_1      n and p 2 x 0.42 um each, one strip of each, see below  3      conb_1         3
 jv_tap_1      substrate tie and well tie in one 0.17 um column       1      tapvpwrvgnd_1  1
 jv_fill_1     rails and nwell only                                   1      fill_1         1
 jv_fill_2     rails and nwell only                                   2      fill_2         2
@@ -209,10 +210,46 @@ b contact and a poly bar to the other two. The kit's buf_2 reaches the same driv
 and 1.0 um pfets in its taller row and a smaller input stage (0.42 um n, 0.64 um p), and is 4 sites.
 jv_buf_2 is 7 sites, 7.66 um\ :sup:`2` against the kit's 5.00 um\ :sup:`2`, 53% more area.
 
-jv_inv_1, jv_nand2_1, jv_tap_1 and the fillers are no wider than the kit's cell of the same
+jv_inv_1, jv_nand2_1, jv_tie_1, jv_tap_1 and the fillers are no wider than the kit's cell of the same
 function, and each is 12.5% smaller in area because the row is lower. jv_maj3_1 is one site wider
 than the kit's maj3_1 and still 1.6% smaller in area. jv_dice_1 is 2.4 times as wide as the kit's
 plain latch, for the reasons below.
+
+Tie cell
+--------
+
+jv_tie_1 gives a constant high on HI and a constant low on LO to inputs that synthesis or a hand
+netlist ties. No gate that it drives sits on a rail, and its own output devices are driven from
+diode-connected devices:
+
+======  =========  ======  ======  ======  ===============================================
+device  kind       drain   gate    source  role
+======  =========  ======  ======  ======  ===============================================
+MN0     nfet       nlo     nlo     VGND    diode, holds nlo at VGND
+MP0     pfet       HI      nlo     VPWR    pulls HI up
+MP1     pfet       nhi     nhi     VPWR    diode, holds nhi at VPWR
+MN1     nfet       LO      nhi     VGND    pulls LO down
+======  =========  ======  ======  ======  ===============================================
+
+A diode-connected device carries no current once its drain has reached its source, so nlo settles
+at VGND and nhi at VPWR, each held through the device's own channel. All four devices are single
+0.42 um fingers, because a tie cell drives no edge and only its output resistance matters. Each row
+holds one strip of two gates with the rail node between them:
+
+=========  ======  ====  ======  ====  ======
+row        node    gate  node    gate  node
+=========  ======  ====  ======  ====  ======
+n          nlo     nlo   VGND    nhi   LO
+p          HI      nlo   VPWR    nhi   nhi
+=========  ======  ====  ======  ====  ======
+
+The nlo gate contact sits over the left n node, so the li1 of that node runs straight up into the
+contact's pad and closes the nfet diode. The nhi gate contact sits under the right p node, and that
+node's li1 runs down into its pad in the same way. HI is the li1 of the left p node and LO that of
+the right n node. The cell needs no met1 of its own.
+
+That gives 3 sites, as wide as the kit's conb_1, in 3.28 um\ :sup:`2` against its 3.75 um\ :sup:`2`.
+conb_1 ties its outputs through poly resistors rather than transistors.
 
 DICE latch
 ----------
