@@ -388,6 +388,8 @@ def decks(corner, cells, entries, folder):
     circuits["probe.cir"] = (lines, control)
     for name in cells:
         own = [copy for copy in probes if copy.cell == name]
+        if not own:
+            continue
         lines = header(corner, [name], f"javot {name} probe at {corner['name']}")
         for copy in own:
             load = {copy.arc.output: f"{copy.probe}p"}
@@ -469,7 +471,9 @@ def collect(found, corner, cells, entries, tables, leaks, limits=()):
     results = {}
     for name in cells:
         entry = entries[name]
-        loads = load_axis(cmin, need(found, f"probe_cmax_{name}") * 1e12)
+        # A cell with constant outputs has no arc to drive a load with, so it gets no load axis.
+        timed = entry["kind"] == "sequential" or logic.arcs(entry)
+        loads = load_axis(cmin, need(found, f"probe_cmax_{name}") * 1e12) if timed else []
         results[name] = {"entry": entry, "slews": list(SLEWS), "loads": loads, "arcs": {}, "capacitance": {}, "leakage": {}}
     for copy in tables:
         load = results[copy.cell]["loads"][copy.load]

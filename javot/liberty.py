@@ -125,8 +125,10 @@ def cell_head(name, entry, leakage, rules):
         raise LibertyError(f"{name}: no leakage states")
     lines = [f'    cell ("{name}") {{', f"        area : {number(area(entry, rules))};",
              f"        cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};"]
+    # A cell with no inputs has one state, which cell_leakage_power alone gives.
     for state, watts in sorted(leakage.items()):
-        lines += ["        leakage_power () {", f'            when : "{logic.condition(state)}";', f"            value : {number(watts)};", "        }"]
+        if state:
+            lines += ["        leakage_power () {", f'            when : "{logic.condition(state)}";', f"            value : {number(watts)};", "        }"]
     return lines + pg_pins(BODY_PINS)
 
 
@@ -141,9 +143,10 @@ def input_pin(name, pin, result, extra=()):
 
 
 def output_pin(output, function, loads):
-    """An output pin's opening lines; its timing groups follow."""
+    """An output pin's opening lines; its timing groups follow. A constant output has no load axis and no limit."""
+    limit = [f"            max_capacitance : {number(loads[-1])};"] if loads else []
     return [f'        pin ("{output}") {{', '            direction : "output";', f'            function : "{function}";',
-            f"            max_capacitance : {number(loads[-1])};", '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+            *limit, '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
 
 
 def timing_group(related, sense, kind, tables, slews, loads, condition=None):

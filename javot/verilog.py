@@ -33,6 +33,8 @@ def fo4_point(pin, timing, group):
 
 def expression(function):
     """A Liberty function in Verilog."""
+    if function.strip() in ("0", "1"):
+        return f"1'b{function.strip()}"
     return function.replace("!", "~").replace("*", "&").replace("+", "|")
 
 

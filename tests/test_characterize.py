@@ -160,6 +160,22 @@ class CollectTest(unittest.TestCase):
         self.assertAlmostEqual(result["loads"][0], 0.002, places=15)
 
 
+    def test_constant_outputs_give_leakage_and_no_load_axis(self):
+        entries = rules.library()
+        leak = Copy(0, "jv_tie_1", state=logic.states(entries["jv_tie_1"])[0])
+        self.assertEqual(leak.state, ())
+        found = {"probe_cmin": 2e-15, "i(vs0)": -3e-12}
+        result = characterize.collect(found, self.CORNER, ["jv_tie_1"], entries, [], [leak])["jv_tie_1"]
+        self.assertEqual((result["arcs"], result["capacitance"], result["loads"]), ({}, {}, []))
+        self.assertAlmostEqual(result["leakage"][()], 3e-12 * VDD * 1e9, places=12)
+
+    def test_constant_outputs_without_leakage_current_fail(self):
+        entries = rules.library()
+        leak = Copy(0, "jv_tie_1", state=())
+        with self.assertRaisesRegex(characterize.CharacterizeError, r"i\(vs0\)"):
+            characterize.collect({"probe_cmin": 2e-15}, self.CORNER, ["jv_tie_1"], entries, [], [leak])
+
+
 # ENERGY
 class EnergyTest(unittest.TestCase):
     """25 fC from the supply, 100 nA standing for 12 ns and 0.01 pF of load."""
@@ -459,6 +475,35 @@ class DecksTest(unittest.TestCase):
             found = spice.values(simulate(folder, deck))
         self.assertAlmostEqual(found["probe_cmax_jv_inv_1"], 0.26e-12, delta=1e-17)
         self.assertAlmostEqual(found["probe_cmax_jv_nand2_1"], (0.2 - 0.1 / 6) * 1e-12, delta=1e-17)
+
+
+class ConstantDecksTest(unittest.TestCase):
+    """jv_tie_1 beside jv_inv_1: a leakage copy only, with no probe, table or load of its own."""
+
+    CORNER = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
+        with mock.patch.dict(os.environ, {"PDK_ROOT": str(KIT)}), mock.patch.object(characterize, "EXTRACTED", EXTRACTED):
+            self.probes, self.tables, self.leaks, _ = characterize.decks(
+                self.CORNER, ["jv_inv_1", "jv_tie_1"], rules.library(), self.folder)
+        self.session = (self.folder / "session.sp").read_text()
+
+    def test_leakage_copy_only(self):
+        self.assertEqual({copy.cell for copy in self.probes + self.tables}, {"jv_inv_1"})
+        self.assertEqual([copy.state for copy in self.leaks if copy.cell == "jv_tie_1"], [()])
+        self.assertFalse((self.folder / "probe_jv_tie_1.cir").exists())
+        self.assertNotIn("cmax_jv_tie_1", self.session)
+
+    def test_leakage_instance_drives_both_outputs(self):
+        copy = next(copy for copy in self.leaks if copy.cell == "jv_tie_1")
+        lines = (self.folder / "leakage.cir").read_text().splitlines()
+        self.assertIn(f"x{copy.index} o{copy.index}_hi o{copy.index}_lo 0 0 s{copy.index} s{copy.index} jv_tie_1", lines)
+        for output in ("hi", "lo"):
+            self.assertIn(f"c{copy.index}_{output} o{copy.index}_{output} 0 {{cmin}}", lines)
+        self.assertIn(f"print i(vs{copy.index})", self.session)
 
 
 # SHARED INSTANCES

@@ -32,6 +32,19 @@ class LefTest(unittest.TestCase):
             "VPB": ("INOUT", "POWER", False), "VNB": ("INOUT", "GROUND", False),
         })
 
+    def test_tie_has_two_outputs_and_no_input(self):
+        entry = rules.library()["jv_tie_1"]
+        found = {pin: (direction, use) for pin, direction, use, _ in
+                 HEADER.findall(lef.cell_lef(cases.planted("jv_tie_1", tempfile.mkdtemp(dir=self.folder)), entry))}
+        self.assertEqual({pin: value for pin, value in found.items() if value[1] == "SIGNAL"},
+                         {"HI": ("OUTPUT", "SIGNAL"), "LO": ("OUTPUT", "SIGNAL")})
+
+    def test_tie_without_lo_pin_fails(self):
+        entry = rules.library()["jv_tie_1"]
+        path = cases.planted("jv_tie_1", tempfile.mkdtemp(dir=self.folder), cases.drop_label("LO"))
+        with self.assertRaisesRegex(LefError, "no pin shape for LO"):
+            lef.cell_lef(path, entry)
+
     # LABELS
     def test_label_one_unit_beside_pin_passes(self):
         text = lef.cell_lef(self.case(cases.label_off_pin("A", 1)), self.entry)

@@ -3,7 +3,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from javot import ROOT, liberty
+from javot import ROOT, liberty, rules
 from javot.liberty import LibertyError
 from tests.cases import liberty_cells as cells
 
@@ -146,6 +146,44 @@ class RoundTripTest(unittest.TestCase):
     def test_missing_file_fails(self):
         with self.assertRaises(LibertyError):
             liberty.read(self.path.with_name("none.lib"))
+
+
+# CONSTANT OUTPUTS
+class TieTest(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.path = Path(folder.name) / "javot.lib"
+
+    def cell(self):
+        cells.write(self.path, ["jv_inv_1", "jv_tie_1"])
+        return {group.name: group for group in liberty.read(self.path).all("cell")}["jv_tie_1"]
+
+    def test_constant_functions_and_no_arcs(self):
+        pins = {pin.name: pin for pin in self.cell().all("pin")}
+        self.assertEqual(sorted(pins), ["HI", "LO"])
+        self.assertEqual((pins["HI"].get("function"), pins["LO"].get("function")), ("1", "0"))
+        for pin in pins.values():
+            self.assertEqual(pin.get("direction"), "output")
+            self.assertEqual((pin.all("timing"), pin.all("internal_power")), ([], []))
+            self.assertIsNone(pin.get("max_capacitance"))
+
+    def test_leakage_of_the_one_state_without_when(self):
+        cell = self.cell()
+        self.assertEqual(cell.get("cell_leakage_power"), "0.1")
+        self.assertEqual(cell.all("leakage_power"), [])
+
+    def test_other_cells_keep_their_load_limit(self):
+        cells.write(self.path, ["jv_inv_1", "jv_tie_1"])
+        inverter = {group.name: group for group in liberty.read(self.path).all("cell")}["jv_inv_1"]
+        output = next(pin for pin in inverter.all("pin") if pin.name == "Y")
+        self.assertEqual(float(output.get("max_capacitance")), cells.LOADS[-1])
+
+    def test_no_leakage_fails(self):
+        result = cells.result(rules.library()["jv_tie_1"] | {"sites": 3})
+        result["leakage"] = {}
+        with self.assertRaisesRegex(LibertyError, "jv_tie_1: no leakage states"):
+            liberty.logic_cell("jv_tie_1", result, cells.RULES)
 
 
 # COMMITTED LIBRARY

@@ -32,7 +32,7 @@ class ModelTest(unittest.TestCase):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         path = Path(folder.name) / "javot.lib"
-        cells.write(path, ["jv_nand2_1", "jv_maj3_1"], linear)
+        cells.write(path, ["jv_nand2_1", "jv_maj3_1", "jv_tie_1"], linear)
         self.groups = {group.name: group for group in liberty.read(path).all("cell")}
         self.entries = rules.library()
 
@@ -63,6 +63,23 @@ class ModelTest(unittest.TestCase):
         self.assertEqual(heads[:3], [("A", "if (B&~C)", "B&~C"), ("A", "if (~B&C)", "~B&C"), ("A", "ifnone", "")])
         self.assertEqual(len(found), 9)
         self.assertEqual(sum(head == "ifnone " for head, *_ in found), 3)
+
+    def test_tie_assigns_constants_with_no_specify(self):
+        text = verilog.model(self.entries["jv_tie_1"], self.groups["jv_tie_1"])
+        self.assertIn("module jv_tie_1 (HI, LO, VPWR, VGND, VPB, VNB);", text)
+        self.assertIn("  output HI, LO;", text)
+        self.assertIn("  assign HI = 1'b1;", text)
+        self.assertIn("  assign LO = 1'b0;", text)
+        self.assertNotIn("input", text)
+        self.assertNotIn("specify", text)
+
+    def test_constant_expressions(self):
+        self.assertEqual([verilog.expression(function) for function in ("1", "0", " 1 ")], ["1'b1", "1'b0", "1'b1"])
+        self.assertEqual(verilog.expression("!(A * B) + C"), "~(A & B) | C")
+
+    def test_tie_output_missing_from_liberty_fails(self):
+        with self.assertRaisesRegex(VerilogError, "no pin HI"):
+            verilog.model(self.entries["jv_tie_1"], self.groups["jv_nand2_1"])
 
     def test_cell_missing_from_liberty_fails(self):
         with self.assertRaisesRegex(VerilogError, "not in the tt Liberty"):

@@ -28,7 +28,10 @@ def result(entry, value=rising):
         order = 1 if number % 2 == 0 else -1
         capacitance[pin] = {"rise_capacitance": RISE_CAPACITANCE[::order], "fall_capacitance": FALL_CAPACITANCE[::order]}
     leakage = {state: 0.1 * (index + 1) for index, state in enumerate(logic.states(entry))}
-    return {"entry": entry, "slews": list(SLEWS), "loads": list(LOADS), "arcs": arcs, "capacitance": capacitance, "leakage": leakage}
+
+    # a cell with constant outputs gets no load axis from the characteriser
+    loads = list(LOADS) if arcs else []
+    return {"entry": entry, "slews": list(SLEWS), "loads": loads, "arcs": arcs, "capacitance": capacitance, "leakage": leakage}
 
 
 def write(path, names, value=rising):
