@@ -151,3 +151,32 @@ supply. One figure was checked with a second simulation, ``PYTHONPATH=. python3 
 inv 0.4453125 20000``: a plain batch run of the inv ring at tt with 40 periods at 400 points each.
 At 445.3 mV the node ran from 9.4% to 102.6% of the supply, a period of 10.1 us, and swings; at
 435.3 mV it ran from 12.3% to 102.5% and does not.
+
+Tie cell
+--------
+
+jv_tie_1 has no input and no arc. signoff's logic check reads its outputs unloaded, and the tie
+bench (``benches/tie.sp``) shows that they hold their levels under load. One copy draws 10 uA out
+of HI to VGND and pushes 10 uA into LO from VGND, far more than the gate leakage of any fan-out,
+and the bench prints how far each output moves from its rail. A second copy with both outputs unloaded
+gives the supply current.
+
+From ``signoff sim signoff/javot.toml tie`` on the extracted netlist:
+
+======  ==============  ==============  ================
+corner  HI drop         LO rise         supply current
+======  ==============  ==============  ================
+tt      94.67 mV        23.33 mV        2.5e-5 pA
+ss      112.21 mV       28.84 mV        5.6e-5 pA
+======  ==============  ==============  ================
+
+The rows ``tie_hi_drop`` and ``tie_lo_rise`` hold each move to 180 mV, 10% of the supply, the band
+within which signoff's logic check takes an output to be at a rail. The pfet on HI is about four times as resistive as the
+nfet on LO at the same width. The supply current is at the solver's resolution, because every
+device of the cell sits with its drain at its source once the diode nodes have settled, and the
+row ``tie_current`` holds it to 1 pA, as for the tap and the fillers.
+
+The drops were checked once with a second simulation, ``ngspice -b study/tie_check.sp``: a bare
+0.42 um pfet and nfet of the kit at tt and 25 C, each with its gate at the far rail, swept in drain
+voltage. They carry 10 uA at 94.67 mV and 23.33 mV, the bench's figures to 0.01 mV, so the diode
+nodes hold the output gates at the rails.

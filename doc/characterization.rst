@@ -125,6 +125,17 @@ no current between the rails, and ``signoff run`` judges it as the row ``tap_cur
 have no devices, and ``benches/fill.sp`` stands in for them in the same way (rows
 ``fill_1_current`` and ``fill_2_current``).
 
+jv_tie_1 has no input, so the characteriser gives it one leakage copy and nothing else: no probe,
+no load axis and no table. Its pins carry the constant functions ``"1"`` and ``"0"``, as the kit's
+conb_1 does, and no ``max_capacitance``, because no arc gives a transition to limit. The leakage of
+its one state is written as ``cell_leakage_power`` alone, since a ``when`` of no pins is no
+condition. signoff's logic check reads HI and LO against both functions at tt and ss. Its arcs check
+finds no arc of the cell to simulate, so the leakage is not simulated again there. The figure,
+1.6e-7 nW at both corners, lies far under what the session resolves (abstol 1e-13 A, 1.8e-4 nW at
+1.8 V), because every device of the cell sits with its drain at its source. The tie bench's
+unloaded supply current, a second simulation, is at the same resolution (2.5e-5 pA at tt), and
+the row ``tie_current`` holds it under 1 pA.
+
 Run time
 --------
 
