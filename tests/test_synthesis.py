@@ -48,8 +48,16 @@ class MappingTest(SynthesisTest):
 
     def test_library_of_one_class_fails(self):
         single = self.folder / "single.lib"
-        single.write_text(without_cells(synthesis.TYPICAL.read_text(), ["jv_nand2_1", "jv_maj3_1"]))
+        single.write_text(without_cells(synthesis.TYPICAL.read_text(), ["jv_nand2_1", "jv_maj3_1", "jv_tie_1"]))
         with self.assertRaisesRegex(SynthesisError, "ABC script did not complete"):
+            self.synthesize(library_file=single)
+
+    def test_library_of_single_inputs_and_constants_fails(self):
+        # ABC stops on an assertion in its gate sort (Mio_DelayCompare) when the tie is the only cell beside
+        # the single-input ones; the full library maps.
+        single = self.folder / "single.lib"
+        single.write_text(without_cells(synthesis.TYPICAL.read_text(), ["jv_nand2_1", "jv_maj3_1"]))
+        with self.assertRaisesRegex(SynthesisError, "ABC failed with status"):
             self.synthesize(library_file=single)
 
     def test_garbled_liberty_fails(self):
