@@ -14,7 +14,9 @@ module jv_shuttle (
   input         ring_maj3_enable,
   output        ring_inv_out,
   output        ring_nand2_out,
-  output        ring_maj3_out
+  output        ring_maj3_out,
+  output        tie_high,
+  output        tie_low
 );
 
   wire [15:0] gate;
@@ -27,5 +29,10 @@ module jv_shuttle (
 
   jv_rings rings (.inv_enable(ring_inv_enable), .nand2_enable(ring_nand2_enable), .maj3_enable(ring_maj3_enable),
                   .inv_out(ring_inv_out), .nand2_out(ring_nand2_out), .maj3_out(ring_maj3_out));
+
+  // TIE LEVELS
+  // Brought out to pins so that the tie cells' levels can be read on the chip; synthesis maps them onto jv_tie_1.
+  assign tie_high = 1'b1;
+  assign tie_low = 1'b0;
 
 endmodule

@@ -14,6 +14,9 @@ synth -top jv_shuttle -flatten
 
 # abc's default Liberty mapper stops on a library with no buffer, so the classic mapper runs.
 abc -liberty $liberty -script "+strash;ifraig;scorr;dc2;strash;dch,-f;map;topo"
+
+# Every constant bit gets a jv_tie_1 of its own, so no constant net runs across the block.
+hilomap -hicell jv_tie_1 HI -locell jv_tie_1 LO
 opt_clean -purge
 
 # CHECKS

@@ -9,13 +9,20 @@ judges the routed GDS (check ``routed``).
 Design
 ------
 
-The block holds the 4x4 latch array with its write decode, a bitwise majority voter and the three
-ring oscillators of the ring bench. Each of the 16 jv_dice_1 latches takes the data line on D and its
+The block holds the 4x4 latch array with its write decode, a bitwise majority voter, the three
+ring oscillators of the ring bench and a pair of tie levels. Each of the 16 jv_dice_1 latches takes the data line on D and its
 own gate line on GATE, and its Q is a block output. A gate line is high only when its row select, its
 column select and the write strobe are all high. The voter is plain RTL that ABC maps onto the
 library, and it brings jv_maj3_1 into the block. The rings (``block/rings.v``) are the bench's rings
 instantiated by hand with ``keep``, each with its own enable and its jv_buf_2 on the output, and they
-bring jv_buf_2 into the block.
+bring jv_buf_2 into the block. The pins ``tie_high`` and ``tie_low`` are constants in the RTL, which
+synthesis maps onto jv_tie_1, so the tie cells' levels can be read on the chip.
+
+Every tied input of the block goes through jv_tie_1. Synthesised logic gets its tie cells from
+Yosys ``hilomap``, one for each constant bit, and hand-built structures take a jv_tie_1 instance
+where they tie an input. Today no input in the block is tied: the rings hold their side inputs
+with the enable and its complement (see the bench note), and the decode and the voter have no
+constant. The two tie pins are the only constants.
 
 ================  =========  ============================================
 port              direction  function
@@ -31,17 +38,20 @@ port              direction  function
 ``voted[3:0]``    output     bitwise majority of the three words
 ``ring_*_enable`` input      enable of the inv, nand2 or maj3 ring
 ``ring_*_out``    output     buffered output of that ring
+``tie_high``      output     constant 1, from jv_tie_1's HI
+``tie_low``       output     constant 0, from jv_tie_1's LO
 ================  =========  ============================================
 
-The array's read multiplexer, the chains, the test latches and the tie cells are not in the block
-yet (``plan:block:shuttle``).
+The array's read multiplexer, the chains and the test latches are not in the block yet
+(``plan:block:shuttle``).
 
 Flow
 ----
 
 - ``block/synth.tcl`` reads every ``block/*.v`` and the committed tt Liberty, and runs ``synth`` and
   ``abc -liberty`` with ABC's classic mapper, because its default Liberty mapper stops on a library
-  with no buffer. ``block/decode.v`` instantiates jv_nand2_1 and jv_inv_1 by hand, as the decode is
+  with no buffer. ``hilomap`` then gives every constant bit a jv_tie_1 of its own (HI for a 1, LO
+  for a 0), so no constant net runs across the block and its other output is left open. ``block/decode.v`` instantiates jv_nand2_1 and jv_inv_1 by hand, as the decode is
   specified, and ``block/vote.v`` is left to ABC.
 - ``block/settings.py`` writes the site, the cell LEFs, the tap cell and distance, the fillers, the
   rail width and the tracks from ``tech/rules.toml`` and the drawn cells of ``cells/library.toml``,
@@ -66,16 +76,17 @@ build/block/shuttle.def`` and ``signoff run signoff/javot.toml --only routed``:
 =====================================  =====================================================
 item                                   value
 =====================================  =====================================================
-core                                   12 rows of 218 sites, 100.28 x 28.56 um
+core                                   12 rows of 219 sites, 100.74 x 28.56 um
 instances                              16 jv_dice_1, 11 jv_maj3_1, 45 jv_inv_1, 37 jv_nand2_1,
-                                       3 jv_buf_2, 49 jv_tap_1, 837 jv_fill_2, 63 jv_fill_1
-synthesis                              0.7 s (synth.log)
+                                       3 jv_buf_2, 2 jv_tie_1, 49 jv_tap_1, 842 jv_fill_2,
+                                       59 jv_fill_1
+synthesis                              0.6 s (synth.log)
 floorplan, power grid, placement       0.2 s together (flow.log)
-routing                                18.2 s (flow.log)
-whole ``make block``                   21.9 s
+routing                                20.8 s (flow.log)
+whole ``make block``                   23.9 s
 taps, first and last rows              every 13.8 um from 13.8 um
 taps, inner rows                       every 27.6 um, from 27.6 um and 13.8 um in turn
-largest diffusion-to-tap distance      10.739 um (substrate), 10.764 um (nwell)
+largest diffusion-to-tap distance      12.978 um (substrate), 12.982 um (nwell)
 routed check                           KLayout and Magic DRC clean, LVS matches
 =====================================  =====================================================
 
