@@ -233,7 +233,8 @@ MN1     nfet       LO      nhi     VGND    pulls LO down
 
 A diode-connected device carries no current once its drain has reached its source, so nlo settles
 at VGND and nhi at VPWR, each held through the device's own channel. All four devices are single
-0.42 um fingers, because a tie cell drives no edge and only its output resistance matters. Each row
+0.42 um fingers. A tie cell switches nothing, and at that width its outputs give about 9.5 kOhm (HI)
+and 2.3 kOhm (LO) at tt, from the tie bench, far less than the gate leakage of any fan-out asks. Each row
 holds one strip of two gates with the rail node between them:
 
 =========  ======  ====  ======  ====  ======
