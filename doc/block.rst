@@ -51,7 +51,11 @@ Flow
 - ``block/synth.tcl`` reads every ``block/*.v`` and the committed tt Liberty, and runs ``synth`` and
   ``abc -liberty`` with ABC's classic mapper, because its default Liberty mapper stops on a library
   with no buffer. ``hilomap`` then gives every constant bit a jv_tie_1 of its own (HI for a 1, LO
-  for a 0), so no constant net runs across the block and its other output is left open. ``block/decode.v`` instantiates jv_nand2_1 and jv_inv_1 by hand, as the decode is
+  for a 0), so no constant net runs across the block and its other output is left open.
+  OpenROAD's ``repair_tie_fanout`` takes ``jv_tie_1/HI`` and ``jv_tie_1/LO`` as tie ports, from
+  their constant functions in the tt Liberty. It was run once by hand on the routed database and
+  put one jv_tie_1 at each tie pin. The flow does not run it, because every constant bit already has
+  a tie cell of its own. ``block/decode.v`` instantiates jv_nand2_1 and jv_inv_1 by hand, as the decode is
   specified, and ``block/vote.v`` is left to ABC.
 - ``block/settings.py`` writes the site, the cell LEFs, the tap cell and distance, the fillers, the
   rail width and the tracks from ``tech/rules.toml`` and the drawn cells of ``cells/library.toml``,
