@@ -9,7 +9,7 @@ module jv_buf_2 (X, A, VPWR, VGND, VPB, VNB);
   assign X = A;
 
   specify
-    (A => X) = (0.1009, 0.1074);
+    (A => X) = (0.1010, 0.1075);
   endspecify
 endmodule
 `endcelldefine

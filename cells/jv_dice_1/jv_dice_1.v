@@ -13,8 +13,8 @@ module jv_dice_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
   assign Q = IQ;
 
   specify
-    (D => Q) = (0.3690, 0.5709);
-    (posedge GATE => (Q +: D)) = (0.3996, 0.5556);
+    (D => Q) = (0.3704, 0.5713);
+    (posedge GATE => (Q +: D)) = (0.4009, 0.5563);
   endspecify
 endmodule
 `endcelldefine

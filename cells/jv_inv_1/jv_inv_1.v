@@ -9,7 +9,7 @@ module jv_inv_1 (Y, A, VPWR, VGND, VPB, VNB);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0873, 0.0939);
+    (A => Y) = (0.0874, 0.0940);
   endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ module jv_nand2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.1102, 0.1208);
+    (A => Y) = (0.1104, 0.1209);
     (B => Y) = (0.1139, 0.1182);
   endspecify
 endmodule
