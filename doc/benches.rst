@@ -130,42 +130,44 @@ laps are the period; the sum stops the run unless those two laps and the two bef
 0.05 ps. jv_maj3_1 takes the ``when`` arc of B high and C low, never the default arc, which holds
 the slowest side state and reads the maj3 lap about 16% long.
 
-The sum was checked once by hand for the jv_inv_1 ring at tt, from the committed Liberty read as
-text, with the bilinear interpolation written out (loads in fF, slews and delays in ps; stage 6
-drives the NAND's A pin, 1.903 fF, under the table's first load, so its entry is extrapolated):
+The sum was checked once by hand for the jv_inv_1 ring at tt, from the committed Liberty of commit
+7b7a58d read as text, with the bilinear interpolation written out (loads in fF, slews and delays in
+ps; the load axis starts at 1.278 fF, so stage 6's 1.903 fF load into the NAND's A pin lies inside
+the table):
 
 =====  ==========  =======  =====  ============  ============  ==========================  =======
 stage  edge out    slew in  load   slew index    load index    table corners               delay
 =====  ==========  =======  =====  ============  ============  ==========================  =======
-NAND   fall        20.56    5.157  10, 23        4.882, 9.322  65.63 104.23 69.71 108.50   71.35
-inv 1  rise        75.21    2.557  53, 122       2.557, 5.362  41.57 54.68 59.95 79.99     47.49
-inv 2  fall        35.06    2.557  23, 53        2.557, 5.362  33.10 48.12 43.75 58.77     37.38
-inv 3  rise        25.43    2.557  23, 53        2.557, 5.362  29.68 42.61 41.57 54.68     30.65
-inv 4  fall        25.10    2.557  23, 53        2.557, 5.362  33.10 48.12 43.75 58.77     33.84
-inv 5  rise        24.41    2.557  23, 53        2.557, 5.362  29.68 42.61 41.57 54.68     30.24
-inv 6  fall        24.93    1.903  23, 53        2.557, 5.362  33.10 48.12 43.75 58.77     30.28
-NAND   rise        20.00    5.157  10, 23        4.882, 9.322  54.28 86.23 59.08 91.19     59.96
-inv 1  fall        68.71    2.557  53, 122       2.557, 5.362  43.75 58.77 61.60 82.63     47.81
-inv 2  rise        30.67    2.557  23, 53        2.557, 5.362  29.68 42.61 41.57 54.68     32.72
-inv 3  fall        25.95    2.557  23, 53        2.557, 5.362  33.10 48.12 43.75 58.77     34.14
-inv 4  rise        24.49    2.557  23, 53        2.557, 5.362  29.68 42.61 41.57 54.68     30.28
-inv 5  fall        24.94    2.557  23, 53        2.557, 5.362  33.10 48.12 43.75 58.77     33.79
-inv 6  rise        24.39    1.903  23, 53        2.557, 5.362  29.68 42.61 41.57 54.68     27.22
+NAND   fall        20.91    5.157  10, 23        2.740, 5.872  46.83 74.26 50.75 78.41     71.43
+inv 1  rise        75.18    2.557  53, 122       1.278, 3.009  33.88 43.88 47.71 63.70     47.14
+inv 2  fall        35.07    2.557  23, 53        1.278, 3.009  25.98 35.54 35.60 46.21     37.22
+inv 3  rise        25.49    2.557  23, 53        1.278, 3.009  23.60 31.74 33.88 43.88     30.58
+inv 4  fall        25.22    2.557  23, 53        1.278, 3.009  25.98 35.54 35.60 46.21     33.81
+inv 5  rise        24.43    2.557  23, 53        1.278, 3.009  23.60 31.74 33.88 43.88     30.17
+inv 6  fall        25.05    1.903  23, 53        1.278, 3.009  25.98 35.54 35.60 46.21     30.11
+NAND   rise        20.09    5.157  10, 23        2.740, 5.872  38.66 61.42 43.35 66.27     59.96
+inv 1  fall        68.72    2.557  53, 122       1.278, 3.009  35.60 46.21 49.14 65.45     47.48
+inv 2  rise        30.70    2.557  23, 53        1.278, 3.009  23.60 31.74 33.88 43.88     32.61
+inv 3  fall        26.09    2.557  23, 53        1.278, 3.009  25.98 35.54 35.60 46.21     34.11
+inv 4  rise        24.52    2.557  23, 53        1.278, 3.009  23.60 31.74 33.88 43.88     30.21
+inv 5  fall        25.06    2.557  23, 53        1.278, 3.009  25.98 35.54 35.60 46.21     33.76
+inv 6  rise        24.41    1.903  23, 53        1.278, 3.009  23.60 31.74 33.88 43.88     27.05
 =====  ==========  =======  =====  ============  ============  ==========================  =======
 
-The delays add up to 547.14 ps, and the bench's sum is 547.139 ps.
+The delays add up to 545.66 ps, and the bench's sum is 545.658 ps.
 
-From ``signoff sim signoff/javot.toml ring`` at each corner, on the extracted netlists:
+From ``signoff sim signoff/javot.toml ring`` at each corner at commit 7b7a58d, on the extracted
+netlists:
 
 =======  ======  =========  =============  ==========  ========
 ring     corner  period ps  Liberty sum    error       duty
 =======  ======  =========  =============  ==========  ========
-inv      tt      555.6      547.1          1.54%       51.27%
-nand2    tt      714.9      695.3          2.82%       50.96%
-maj3     tt      2495.7     2551.6         2.19%       49.80%
-inv      ss      715.1      701.8          1.90%       51.94%
-nand2    ss      920.5      889.5          3.48%       51.42%
-maj3     ss      3194.7     3250.3         1.71%       50.01%
+inv      tt      555.6      545.7          1.82%       51.27%
+nand2    tt      714.9      694.7          2.91%       50.96%
+maj3     tt      2495.7     2546.3         1.99%       49.80%
+inv      ss      715.1      700.5          2.08%       51.94%
+nand2    ss      920.5      887.8          3.68%       51.42%
+maj3     ss      3194.7     3243.9         1.52%       50.01%
 =======  ======  =========  =============  ==========  ========
 
 A run of the ring deck takes 40 to 47 s.

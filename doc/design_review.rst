@@ -200,7 +200,7 @@ two more cases.
      - Each stage takes the ``when`` arc of the side state it ties, and the lookup fails where none
        matches.
      - ``tests/test_liberty.py`` and ``tests/test_ring.py`` on a library whose default and ``when``
-       arcs differ; the maj3 ring's period is within 2.2% (tt) and 1.7% (ss) of its Liberty sum in
+       arcs differ; the maj3 ring's period is within 2.0% (tt) and 1.5% (ss) of its Liberty sum in
        the ring bench.
 
 Fourth review
