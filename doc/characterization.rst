@@ -14,7 +14,9 @@ A session loads a short series of circuits in turn and frees each one before the
 - The probe circuit drives each arc at the slowest input slew into 0.1 pF and 0.2 pF, and one
   jv_inv_1 input through a ramp. From the two output transitions the load that reaches the 1.5 ns
   maximum transition is found by linear interpolation, the least over the cell's arcs and edges.
-  The input charge of jv_inv_1 over its swing gives the lightest load.
+  Half the input charge of jv_inv_1 over its swing gives the lightest load, so that every drawn
+  cell's input (the least is jv_nand2_1 B, 1.85 fF at tt) lies inside the tables, and the run
+  stops if a characterised input pin is lighter than it.
 - Each arc then gets a table circuit of its own. It holds one copy of the cell for each of the
   seven loads, each with its own supply, input source and load capacitor, and runs one transient
   for each of the seven input slews. Between transients the copies' input sources are given the
@@ -53,7 +55,7 @@ times more slowly, and each later ``source`` in the session more slowly again.
 item                 value
 ===================  =================================================================
 slew index           0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5 ns
-load index           7 points, geometric, from one jv_inv_1 input to the 1.5 ns load
+load index           7 points, geometric, from half a jv_inv_1 input to the 1.5 ns load
 arcs                 every input and side state that the function allows; with more
                      than one side state, one arc per state with ``when`` and a
                      default arc holding the slowest entries
