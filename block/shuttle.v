@@ -15,6 +15,12 @@ module jv_shuttle (
   output        ring_inv_out,
   output        ring_nand2_out,
   output        ring_maj3_out,
+  input         chain_inv_launch,
+  input         chain_nand2_launch,
+  input         chain_maj3_launch,
+  output        chain_inv_out,
+  output        chain_nand2_out,
+  output        chain_maj3_out,
   output        tie_high,
   output        tie_low
 );
@@ -29,6 +35,9 @@ module jv_shuttle (
 
   jv_rings rings (.inv_enable(ring_inv_enable), .nand2_enable(ring_nand2_enable), .maj3_enable(ring_maj3_enable),
                   .inv_out(ring_inv_out), .nand2_out(ring_nand2_out), .maj3_out(ring_maj3_out));
+
+  jv_chains chains (.inv_launch(chain_inv_launch), .nand2_launch(chain_nand2_launch), .maj3_launch(chain_maj3_launch),
+                    .inv_out(chain_inv_out), .nand2_out(chain_nand2_out), .maj3_out(chain_maj3_out));
 
   // TIE LEVELS
   // Brought out to pins so that the tie cells' levels can be read on the chip; synthesis maps them onto jv_tie_1.

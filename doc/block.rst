@@ -10,19 +10,23 @@ Design
 ------
 
 The block holds the 4x4 latch array with its write decode, a bitwise majority voter, the three
-ring oscillators of the ring bench and a pair of tie levels. Each of the 16 jv_dice_1 latches takes the data line on D and its
+ring oscillators of the ring bench, the three pulse-shrink chains of the chain bench and a pair of
+tie levels. Each of the 16 jv_dice_1 latches takes the data line on D and its
 own gate line on GATE, and its Q is a block output. A gate line is high only when its row select, its
 column select and the write strobe are all high. The voter is plain RTL that ABC maps onto the
 library, and it brings jv_maj3_1 into the block. The rings (``block/rings.v``) are the bench's rings
 instantiated by hand with ``keep``, each with its own enable and its jv_buf_2 on the output, and they
 bring jv_buf_2 into the block. The pins ``tie_high`` and ``tie_low`` are constants in the RTL, which
-synthesis maps onto jv_tie_1, so the tie cells' levels can be read on the chip.
+synthesis maps onto jv_tie_1, so the tie cells' levels can be read on the chip. The chains
+(``block/chains.v``) are instantiated by hand with ``keep`` as well: 32 copies of jv_inv_1, jv_nand2_1
+or jv_maj3_1 in a row, the first being the shaping stage, from a launch pin to an output pin.
 
 Every tied input of the block goes through jv_tie_1. Synthesised logic gets its tie cells from
 Yosys ``hilomap``, one for each constant bit, and hand-built structures take a jv_tie_1 instance
-where they tie an input. Today no input in the block is tied: the rings hold their side inputs
-with the enable and its complement (see the bench note), and the decode and the voter have no
-constant. The two tie pins are the only constants.
+where they tie an input. The jv_nand2_1 chain ties every B input to one jv_tie_1's HI, and the
+jv_maj3_1 chain ties every B to one jv_tie_1's HI and every C to its LO. The rings hold their side
+inputs with the enable and its complement (see the bench note), and the decode and the voter have
+no constant.
 
 ================  =========  ============================================
 port              direction  function
@@ -38,11 +42,13 @@ port              direction  function
 ``voted[3:0]``    output     bitwise majority of the three words
 ``ring_*_enable`` input      enable of the inv, nand2 or maj3 ring
 ``ring_*_out``    output     buffered output of that ring
+``chain_*_launch`` input     launch pulse of the inv, nand2 or maj3 chain
+``chain_*_out``   output     output of that chain's last stage
 ``tie_high``      output     constant 1, from jv_tie_1's HI
 ``tie_low``       output     constant 0, from jv_tie_1's LO
 ================  =========  ============================================
 
-The array's read multiplexer, the chains and the test latches are not in the block yet
+The array's read multiplexer and the test latches are not in the block yet
 (``plan:block:shuttle``).
 
 Flow
@@ -80,17 +86,17 @@ build/block/shuttle.def`` and ``signoff run signoff/javot.toml --only routed``:
 =====================================  =====================================================
 item                                   value
 =====================================  =====================================================
-core                                   12 rows of 219 sites, 100.74 x 28.56 um
-instances                              16 jv_dice_1, 11 jv_maj3_1, 45 jv_inv_1, 37 jv_nand2_1,
-                                       3 jv_buf_2, 2 jv_tie_1, 49 jv_tap_1, 842 jv_fill_2,
-                                       59 jv_fill_1
-synthesis                              0.6 s (synth.log)
+core                                   15 rows of 275 sites, 126.50 x 35.70 um
+instances                              16 jv_dice_1, 43 jv_maj3_1, 77 jv_inv_1, 69 jv_nand2_1,
+                                       3 jv_buf_2, 4 jv_tie_1, 76 jv_tap_1, 1317 jv_fill_2,
+                                       93 jv_fill_1
+synthesis                              0.5 s (synth.log)
 floorplan, power grid, placement       0.2 s together (flow.log)
-routing                                20.8 s (flow.log)
-whole ``make block``                   23.9 s
+routing                                33.9 s (flow.log)
+whole ``make block``                   36.9 s
 taps, first and last rows              every 13.8 um from 13.8 um
 taps, inner rows                       every 27.6 um, from 27.6 um and 13.8 um in turn
-largest diffusion-to-tap distance      12.978 um (substrate), 12.982 um (nwell)
+largest diffusion-to-tap distance      10.739 um (substrate), 10.784 um (nwell)
 routed check                           KLayout and Magic DRC clean, LVS matches
 =====================================  =====================================================
 
