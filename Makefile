@@ -11,7 +11,8 @@ VERILOG := $(CELLS:%=build/views/%.v)
 BLOCK := build/block
 BLOCK_LEF := tech/jv_7t.lef $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
-BENCHES := build/views/balance.sp build/views/balance_others.sp build/views/ring.sp
+# The chain deck instantiates jv_tie_1 by the port order of its schematic, so it is written only while that cell is drawn.
+BENCHES := build/views/balance.sp build/views/balance_others.sp build/views/ring.sp $(if $(filter jv_tie_1,$(CELLS)),build/views/chain.sp)
 
 .PHONY: all gds lef extract liberty verilog benches block views check synth test study schematic-sweep clean
 .DELETE_ON_ERROR:
@@ -68,6 +69,9 @@ build/views/balance_others.sp: benches/balance.py javot/logic.py cells/library.t
 
 build/views/ring.sp: benches/ring.py javot/logic.py cells/library.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | build/views
 	$(PYTHON) -m benches.ring deck $@
+
+build/views/chain.sp: benches/chain.py javot/logic.py cells/library.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) | build/views
+	$(PYTHON) -m benches.chain deck $@
 
 # SHUTTLE BLOCK
 block: $(BLOCK)/shuttle.gds
