@@ -72,7 +72,10 @@ def tie_pins(entries):
         raise ChainError(f"the cell list has no {TIE}")
     found = {}
     for pin in entry["outputs"]:
-        found[logic.evaluate(entry.get("function", {}).get(pin, ""), {})] = pin
+        try:
+            found[logic.evaluate(entry.get("function", {}).get(pin, ""), {})] = pin
+        except logic.FunctionError as error:
+            raise ChainError(f"{TIE} pin {pin}: {error}") from None
     if sorted(found) != [0, 1]:
         raise ChainError(f"{TIE} has no output held at each level")
     return found

@@ -151,3 +151,188 @@ supply. One figure was checked with a second simulation, ``PYTHONPATH=. python3 
 inv 0.4453125 20000``: a plain batch run of the inv ring at tt with 40 periods at 400 points each.
 At 445.3 mV the node ran from 9.4% to 102.6% of the supply, a period of 10.1 us, and swings; at
 435.3 mV it ran from 12.3% to 102.5% and does not.
+
+Chains
+------
+
+The chain bench holds a 31-stage chain of each central logic cell, each built twice: once for a
+high launch pulse on a low line and once for a low pulse on a high line. A chain is a launch
+source, a shaping stage of the same cell, the 31 measured stages and a terminating stage that loads
+the last of them. ``benches/chain.sp`` is written by ``python3 -m benches.chain deck`` and
+committed.
+
+=======  ===========  ===================  ==================================================
+chain    chained pin  side inputs          launch pulse
+=======  ===========  ===================  ==================================================
+inv      A            none                 1.5 ns at 50%, 0.1 ns edges, from 0.2 ns
+nand2    A            B high               the same
+maj3     A            B high, C low        the same
+=======  ===========  ===================  ==================================================
+
+jv_maj3_1 is chained with B high and C low, the state of the ring bench, so that both benches
+check one ``when`` arc. Of A's two side states it is also the one whose edges depend least on how
+long A has been still (the last part of this section).
+
+The side inputs of each chain are held by one jv_tie_1, whose port order the deck writer reads from
+the cell's schematic. Its two nets carry 33 gates, which hold them steady against the edges that
+each stage couples into its own side inputs. In a trial with a stand-in tie, a tie for every stage
+moved both jv_maj3_1 launches by +2.5 ps against side inputs on the rails, where the shared tie
+moved them by +1.0 and -0.2 ps. jv_tie_1 is not drawn yet. The committed deck was written with the
+port order of the stand-in schematic in ``tests/cases/tie_standin.cdl`` (HI LO VGND VNB VPB VPWR),
+``make`` writes the deck only while jv_tie_1 is drawn, and signoff cannot run the bench before the
+cell lands. The figures below come from trials with the stand-in's subcircuit written into the
+deck.
+
+Measurement
+~~~~~~~~~~~
+
+The deck prints the 50% rising and falling crossing of every stage output, node 0 being the
+shaping stage's output. ``python3 -m benches.chain post`` checks that each node carries a pulse of
+the polarity that its position and the launch give, and fails on a missing or reversed crossing.
+Each stage's width change is converted by the polarity of its own output pulse: a high output pulse
+grows by tphl - tplh and a low one by tplh - tphl, for inverting and non-inverting cells alike.
+Each converted change is then the stage's tplh - tphl whatever the launch, and signing by position
+instead would read the two launches of an inverting chain with opposite signs.
+
+The mean over the 31 stages is compared with the mean Liberty tplh - tphl of the same stages. Each
+launch edge is followed down the chain from the launch ramp (60 ps from 20% to 80%), each stage at
+its own input transition from the Liberty tables and at the next stage's rise or fall capacitance,
+on the arc of the tied side state. jv_maj3_1 takes the ``when`` arc of B high and C low, never the
+default arc, and the lookup fails where no arc matches. The bench prints both launches' means, the
+Liberty mean, the output pulse widths and ``KIND_shrink_error_ps``, the worse launch's difference.
+
+The Liberty mean was checked once by hand for the jv_inv_1 chain at tt, from the committed Liberty
+read as text with the bilinear interpolation written out (slews and delays in ps, loads in fF).
+Every stage drives one jv_inv_1 input, 2.557 fF on both edges. Stage 0 is the shaping stage, whose
+delay is not counted. From stage 6 on the delays repeat to 0.0001 ps.
+
+=====  ========  =======  =====  ==========  ============  ===========================  ======
+stage  edge out  slew in  load   slew index  load index    table corners                delay
+=====  ========  =======  =====  ==========  ============  ===========================  ======
+0      rise      60.00    2.557  53, 122     2.557, 5.362  41.57 54.68 59.95 79.99      43.438
+0      fall      60.00    2.557  53, 122     2.557, 5.362  43.75 58.77 61.60 82.63      45.558
+1      rise      28.79    2.557  23, 53      2.557, 5.362  29.68 42.61 41.57 54.68      31.979
+1      fall      31.32    2.557  23, 53      2.557, 5.362  33.10 48.12 43.75 58.77      36.049
+2      rise      25.05    2.557  23, 53      2.557, 5.362  29.68 42.61 41.57 54.68      30.495
+2      fall      25.64    2.557  23, 53      2.557, 5.362  33.10 48.12 43.75 58.77      34.035
+3      rise      24.46    2.557  23, 53      2.557, 5.362  29.68 42.61 41.57 54.68      30.263
+3      fall      25.03    2.557  23, 53      2.557, 5.362  33.10 48.12 43.75 58.77      33.818
+4      rise      24.40    2.557  23, 53      2.557, 5.362  29.68 42.61 41.57 54.68      30.238
+4      fall      24.94    2.557  23, 53      2.557, 5.362  33.10 48.12 43.75 58.77      33.784
+5      rise      24.39    2.557  23, 53      2.557, 5.362  29.68 42.61 41.57 54.68      30.234
+5      fall      24.93    2.557  23, 53      2.557, 5.362  33.10 48.12 43.75 58.77      33.780
+6-31   rise      24.39    2.557  23, 53      2.557, 5.362  29.68 42.61 41.57 54.68      30.234
+6-31   fall      24.93    2.557  23, 53      2.557, 5.362  33.10 48.12 43.75 58.77      33.780
+=====  ========  =======  =====  ==========  ============  ===========================  ======
+
+Stages 1 to 5 give tplh - tphl of -4.070, -3.540, -3.555, -3.546 and -3.546 ps, and stages 6 to 31
+give -3.546 ps each, a mean of -3.563 ps. The bench's Liberty mean is -3.563 ps.
+
+The measured change was checked once with a second simulation, ``PYTHONPATH=. python3 -m
+study.chain_check inv``. It runs the bench's jv_inv_1 chain at tt, and the same chain cut to three
+stages with each stage's tplh and tphl measured directly from its own input to its own output:
+
+=====  ==============================  ==============================  ======================
+stage  signed width change, 31 stages  signed width change, 3 stages   tplh - tphl, 3 stages
+=====  ==============================  ==============================  ======================
+1      -3.412 / -3.423                 -3.412 / -3.423                 -3.415 / -3.415
+2      -3.142 / -3.157                 -3.143 / -3.155                 -3.149 / -3.149
+3      -3.173 / -3.179                 -3.355 / -3.359                 -3.354 / -3.354
+=====  ==============================  ==============================  ======================
+
+Figures are ps, for the high and the low launch. The direct delays of the cut chain agree with its
+own width changes within 0.008 ps, and stages 1 and 2 agree with the long chain within 0.01 ps.
+Stage 3 of the cut chain reads 0.18 ps lower than in the long chain because its load, the
+terminating stage, drives nothing, so the same 0.18 ps applies to the last stage of the bench.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/javot.toml chain -j 2`` with ``taskset -c 6,7``, on the extracted
+netlists with the stand-in tie, in ps:
+
+=====  ======  ===========  ==========  =======  =====  ============  =============
+chain  corner  high launch  low launch  Liberty  error  output, high  output, low
+=====  ======  ===========  ==========  =======  =====  ============  =============
+inv    tt      -3.194       -3.193      -3.563   0.370  1503.3        1496.7
+nand2  tt      -3.521       -3.522      -4.279   0.758  1500.5        1499.6
+maj3   tt      -13.441      -20.130     -23.201  9.760  1936.1        849.9
+inv    ss      -3.385       -3.384      -4.413   1.028  1503.0        1496.9
+nand2  ss      -4.916       -4.913      -6.386   1.473  1498.2        1502.0
+maj3   ss      -13.646      -22.574     -25.896  12.250 1942.2        772.0
+=====  ======  ===========  ==========  =======  =====  ============  =============
+
+Both corners ran side by side in 1 min 43 s, each ngspice run taking 96 s for the deck's 1,720
+time points. The time step is held at 5 ps: at 2 ps the jv_inv_1 chain moved by 0.12 ps, and at
+8 ps by a further 0.21 ps.
+
+The fault liberty_inv_rise adds 10 ps to every entry of jv_inv_1's cell_rise table in the committed
+tt Liberty. The bench reads that file itself and nothing it runs is built from it, so the fault has
+no build step. In ``signoff run signoff/javot.toml --only faults`` with ``taskset -c 6,7`` and the
+stand-in tie in the deck, it was caught by spec:chain_inv at 9.631 ps (tt), the Liberty mean
+having moved from -3.563 to +6.437 ps. signoff runs a fault's corners one after the other, and the
+fault took 191 s of one core beside the other faults. With the bench's 103 s on two cores, the
+chain adds about 3.2 minutes of two cores to ``signoff run``, within the plan's 4 minutes if the
+fault shares its time with another fault.
+
+The jv_maj3_1 chain
+~~~~~~~~~~~~~~~~~~~
+
+The jv_maj3_1 row misses its 2 ps bound at both corners, and it stays on the pending list. Three
+causes were found with ``PYTHONPATH=. python3 -m study.chain_maj3 --corner tt`` (and ``--corner ss
+--widths 1.5,12``), which runs short jv_maj3_1 chains with the side inputs on the rails, as the
+characteriser holds them, and measures the third stage.
+
+The first cause is the cell. Its delays depend on how long A has been still, because nodes of the
+mirror stack settle over microseconds. With B high, the node between the A and B pfets floats
+while A is high and keeps the charge that A's rising edge coupled in. A falling edge that follows
+a rising one is therefore fast, and a settled edge (the first edge of each launch) is not. So the
+two launches read differently, and the gap closes only with the logarithm of the pulse width:
+
+======  =====================  ===============  ===============  =========
+corner  pulse width            high pulse       low pulse        apart
+======  =====================  ===============  ===============  =========
+tt      settled edges          -19.04           -19.04           0
+tt      1.5 ns                 -14.39           -19.91           5.52
+tt      12 ns                  -15.97           -19.63           3.66
+tt      100 ns                 -17.33           -19.40           2.08
+ss      settled edges          -21.10           -21.10           0
+ss      1.5 ns                 -14.69           -22.21           7.52
+ss      12 ns                  -16.58           -21.85           5.27
+======  =====================  ===============  ===============  =========
+
+Figures are tplh - tphl in ps. No pulse that the bench can afford makes the two launches agree:
+the whole chain at 100 ns would take about twelve times the run, and the launches would still be
+2 ps apart at tt. The bench keeps 1.5 ns, which leaves 772 ps at the output of the shrinking
+launch at ss. B low and C high is worse: there the node between C's pfet and the A and B pfets is
+held low only through B's pfet and settles as slowly, and the launches are 7.43 ps apart at tt and
+10.98 ps at ss for a 1.5 ns pulse, against 5.52 and 7.52 ps with B high and C low.
+
+The second cause is the Liberty's pin capacitance. The characteriser takes rise and fall
+capacitance from the input charge over a whole 12 ns window, which includes the charge of inner
+nodes that swing after the input has crossed. A driver sees a smaller load at its own 50%
+crossing. Matching the delay of the third stage into a capacitor to its delay into a real fourth
+stage gives:
+
+======  ==================  ==================  ==================================
+corner  rising load         falling load        Liberty rise, fall capacitance
+======  ==================  ==================  ==================================
+tt      3.37 fF             3.15 fF             3.88, 3.85 fF
+ss      3.31 fF             3.06 fF             3.78, 3.75 fF
+======  ==================  ==================  ==================================
+
+At the settled chain's own slews the Liberty tables give tplh - tphl of -21.55 ps at tt with the
+pin capacitances and -19.28 ps with the delay-equivalent loads, against -19.04 ps simulated (ss:
+-23.83 and -20.60 against -21.10). The overstated falling load also slows the Liberty's falling
+transitions, from which the bench takes the next stage's slew, so the bench's Liberty mean is
+-23.20 ps at tt.
+
+The third cause is the characteriser's falling window. The plan has each measured edge start from
+settled inputs, but each table copy's input still falls 12 ns after it rose, so the Liberty's
+falling delays carry part of the first cause.
+
+The fixes belong to the characteriser (settled falling windows, and rise and fall capacitance that
+match a driver's delay) and to the cell (a mirror stack without a node that floats on the output
+side of an off device). With both characteriser fixes the settled edges would agree with the
+Liberty within 0.5 ps at both corners, and the high launch would still read about 5 ps (tt) and
+6 ps (ss) off because of the cell.

@@ -97,8 +97,11 @@ First review
      - In an inverting chain the width changes alternate in sign and cancel, so a 10 ps Liberty
        error moves the figure by 0.3 ps.
      - serious
-     - Every stage output is probed and each change signed by its position.
-     - ``plan:bench:chain``, ``plan:fault:liberty_inv_rise``.
+     - Every stage output is probed, and each stage's change is signed by the polarity of its own
+       output pulse (third review, case 5).
+     - The chain bench (``benches.chain``), with ``tests/test_chain.py`` on chains of known stage
+       delays. ``[[fault]]`` liberty_inv_rise adds 10 ps to jv_inv_1's tt rise delays and is
+       caught by spec:chain_inv (the bench note).
    * - 11
      - jv_maj3_1's delay depends on the side state, and an arc without ``when`` misses the chain
        bound by 5 to 26 ps.
@@ -107,7 +110,10 @@ First review
      - ``javot.characterize`` writes an arc per side state with ``when`` and a default arc with the
        slowest entries, and ``tests/test_liberty.py`` reads them back from a written library. The
        committed jv_maj3_1 Liberty has both side states of each of A, B and C at tt and ss, and
-       ``signoff run`` check arcs re-simulates them. The chain bench that the bound belongs to is ``plan:bench:chain``.
+       ``signoff run`` check arcs re-simulates them. The chain bench takes the ``when`` arc of B high
+       and C low for its jv_maj3_1 chain, and ``tests/test_chain.py`` holds a library whose default
+       arc differs from it. The chain bench's jv_maj3_1 row misses its 2 ps bound for other causes,
+       listed in the bench note and in ``signoff/pending``.
    * - 12
      - Writers that put views straight into the committed paths make ``rebuilt`` compare a file
        with itself.
@@ -151,7 +157,7 @@ Third review
 ------------
 
 A third reading of the plan, against the work orders for the steps after the central cells, found
-two more cases.
+more cases.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +208,30 @@ two more cases.
      - ``tests/test_liberty.py`` and ``tests/test_ring.py`` on a library whose default and ``when``
        arcs differ; the maj3 ring's period is within 2.2% (tt) and 1.7% (ss) of its Liberty sum in
        the ring bench.
+   * - 5
+     - Signing each chain stage's width change by its position is right for one launch polarity
+       only. With the other every stage keeps the opposite sign, so jv_inv_1 at tt reads +3.6 ps
+       against a Liberty -3.6 ps, 7.2 ps off.
+     - critical
+     - Each stage's change is converted by the polarity of its own output pulse, and the bench runs
+       both launch polarities and prints the worse.
+     - ``tests/test_chain.py``: one chain read from a high and a low launch gives one mean, where
+       signing by position gives opposite signs, and a non-inverting chain with tplh under tphl
+       reads negative. In the chain bench at tt the two jv_inv_1 launches read -3.194 and
+       -3.193 ps against a Liberty -3.563 ps, and the low launch's log signed by position reads
+       +3.193 ps.
+   * - 6
+     - The jv_maj3_1 chain loses about 0.8 ns over 31 stages at ss in its shrinking polarity, so a
+       1 ns launch pulse dies in the chain.
+     - serious
+     - The launch pulse is 1.5 ns wide, and a node that misses a crossing fails the bench.
+     - In the chain bench at ss the low launch leaves 772 ps at the jv_maj3_1 chain's output.
+       ``tests/test_chain.py`` fails a log with a missing or failed crossing.
+   * - 7
+     - The lookup takes jv_maj3_1's default arc, which holds the slowest side state, and misreads
+       the maj3 chain by up to 9.2 ps.
+     - serious
+     - Each chain stage takes the ``when`` arc of its tied side state, and the lookup fails where
+       none matches.
+     - ``tests/test_chain.py`` on a library whose default and ``when`` arcs differ, and on one
+       whose ``when`` arc of the tied state is missing.

@@ -342,6 +342,9 @@ class DeckTest(unittest.TestCase):
         entries[chain.TIE] = self.entries[chain.TIE] | {"function": {"HI": "1", "LO": "1"}}
         with self.assertRaisesRegex(ChainError, "no output held at each level"):
             chain.deck(entries)
+        entries[chain.TIE] = self.entries[chain.TIE] | {"function": {"HI": "1"}}
+        with self.assertRaisesRegex(ChainError, "jv_tie_1 pin LO"):
+            chain.deck(entries)
 
 
 # COMMAND LINE
