@@ -11,8 +11,7 @@ VERILOG := $(CELLS:%=build/views/%.v)
 BLOCK := build/block
 BLOCK_LEF := tech/jv_7t.lef $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
-# The chain deck instantiates jv_tie_1 by the port order of its schematic, so it is written only while that cell is drawn.
-BENCHES := build/views/balance.sp build/views/balance_others.sp build/views/ring.sp $(if $(filter jv_tie_1,$(CELLS)),build/views/chain.sp)
+BENCHES := build/views/balance.sp build/views/balance_others.sp build/views/ring.sp build/views/chain.sp
 
 .PHONY: all gds lef extract liberty verilog benches block views check synth test study schematic-sweep clean
 .DELETE_ON_ERROR:
