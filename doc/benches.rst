@@ -243,7 +243,8 @@ stage  signed width change, 31 stages  signed width change, 3 stages   tplh - tp
 Figures are ps, for the high and the low launch. The direct delays of the cut chain agree with its
 own width changes within 0.008 ps, and stages 1 and 2 agree with the long chain within 0.01 ps.
 Stage 3 of the cut chain reads 0.18 ps lower than in the long chain because its load, the
-terminating stage, drives nothing, so the same 0.18 ps applies to the last stage of the bench.
+terminating stage, drives nothing. The bench's last stage reads the same way, which moves its mean
+by 0.006 ps.
 
 Results
 ~~~~~~~
@@ -251,16 +252,16 @@ Results
 From ``signoff sim signoff/javot.toml chain -j 2`` with ``taskset -c 6,7``, on the extracted
 netlists with the stand-in tie, in ps:
 
-=====  ======  ===========  ==========  =======  =====  ============  =============
-chain  corner  high launch  low launch  Liberty  error  output, high  output, low
-=====  ======  ===========  ==========  =======  =====  ============  =============
-inv    tt      -3.194       -3.193      -3.563   0.370  1503.3        1496.7
-nand2  tt      -3.521       -3.522      -4.279   0.758  1500.5        1499.6
-maj3   tt      -13.441      -20.130     -23.201  9.760  1936.1        849.9
-inv    ss      -3.385       -3.384      -4.413   1.028  1503.0        1496.9
-nand2  ss      -4.916       -4.913      -6.386   1.473  1498.2        1502.0
-maj3   ss      -13.646      -22.574     -25.896  12.250 1942.2        772.0
-=====  ======  ===========  ==========  =======  =====  ============  =============
+=====  ======  ===========  ==========  =======  ======  ============  =============
+chain  corner  high launch  low launch  Liberty  error   output, high  output, low
+=====  ======  ===========  ==========  =======  ======  ============  =============
+inv    tt      -3.194       -3.193      -3.563   0.370   1503.3        1496.7
+nand2  tt      -3.521       -3.522      -4.279   0.758   1500.5        1499.6
+maj3   tt      -13.441      -20.130     -23.201  9.760   1936.1        849.9
+inv    ss      -3.385       -3.384      -4.413   1.028   1503.0        1496.9
+nand2  ss      -4.916       -4.913      -6.386   1.473   1498.2        1502.0
+maj3   ss      -13.646      -22.574     -25.896  12.250  1942.2        772.0
+=====  ======  ===========  ==========  =======  ======  ============  =============
 
 Both corners ran side by side in 1 min 43 s, each ngspice run taking 96 s for the deck's 1,720
 time points. The time step is held at 5 ps: at 2 ps the jv_inv_1 chain moved by 0.12 ps, and at
@@ -270,10 +271,13 @@ The fault liberty_inv_rise adds 10 ps to every entry of jv_inv_1's cell_rise tab
 tt Liberty. The bench reads that file itself and nothing it runs is built from it, so the fault has
 no build step. In ``signoff run signoff/javot.toml --only faults`` with ``taskset -c 6,7`` and the
 stand-in tie in the deck, it was caught by spec:chain_inv at 9.631 ps (tt), the Liberty mean
-having moved from -3.563 to +6.437 ps. signoff runs a fault's corners one after the other, and the
-fault took 191 s of one core beside the other faults. With the bench's 103 s on two cores, the
-chain adds about 3.2 minutes of two cores to ``signoff run``, within the plan's 4 minutes if the
-fault shares its time with another fault.
+having moved from -3.563 to +6.437 ps.
+
+The chain misses the plan's 4 minutes of ``signoff run`` on two cores. The same run of the faults
+check ran the bench again in its clean copy (147 s, both corners side by side) and in the fault's
+copy (191 s of one core, the corners in turn), so with the spec check's 103 s the chain takes about
+5.8 minutes of the two cores. Each run is 1,720 time points of about 1,270 kit transistors, and
+the time step is what the jv_inv_1 chain needs. Device bypass cut a run by 8% only.
 
 The jv_maj3_1 chain
 ~~~~~~~~~~~~~~~~~~~
@@ -302,17 +306,17 @@ ss      12 ns                  -16.58           -21.85           5.27
 ======  =====================  ===============  ===============  =========
 
 Figures are tplh - tphl in ps. No pulse that the bench can afford makes the two launches agree:
-the whole chain at 100 ns would take about twelve times the run, and the launches would still be
+the whole chain at 100 ns would take about thirteen times the run, and the launches would still be
 2 ps apart at tt. The bench keeps 1.5 ns, which leaves 772 ps at the output of the shrinking
 launch at ss. B low and C high is worse: there the node between C's pfet and the A and B pfets is
 held low only through B's pfet and settles as slowly, and the launches are 7.43 ps apart at tt and
 10.98 ps at ss for a 1.5 ns pulse, against 5.52 and 7.52 ps with B high and C low.
 
 The second cause is the Liberty's pin capacitance. The characteriser takes rise and fall
-capacitance from the input charge over a whole 12 ns window, which includes the charge of inner
-nodes that swing after the input has crossed. A driver sees a smaller load at its own 50%
-crossing. Matching the delay of the third stage into a capacitor to its delay into a real fourth
-stage gives:
+capacitance from the input charge over a whole 12 ns window, which counts all the charge that the
+inner nodes' swing draws through the gate, also after the driving edge has crossed 50%. The load
+that a driver's delay sees is smaller. Matching the delay of the third stage into a capacitor to
+its delay into a real fourth stage gives:
 
 ======  ==================  ==================  ==================================
 corner  rising load         falling load        Liberty rise, fall capacitance
