@@ -265,11 +265,7 @@ The side inputs of each chain are held by one jv_tie_1, whose port order the dec
 the cell's schematic. Its two nets carry 33 gates, which hold them steady against the edges that
 each stage couples into its own side inputs. In a trial with a stand-in tie, a tie for every stage
 moved both jv_maj3_1 launches by +2.5 ps against side inputs on the rails, where the shared tie
-moved them by +1.0 and -0.2 ps. jv_tie_1 is not drawn yet. The committed deck was written with the
-port order of the stand-in schematic in ``tests/cases/tie_standin.cdl`` (HI LO VGND VNB VPB VPWR),
-``make`` writes the deck only while jv_tie_1 is drawn, and signoff cannot run the bench before the
-cell lands. The figures below come from trials with the stand-in's subcircuit written into the
-deck.
+moved them by +1.0 and -0.2 ps.
 
 Measurement
 ~~~~~~~~~~~
@@ -290,31 +286,31 @@ default arc, and the lookup fails where no arc matches. The bench prints both la
 Liberty mean, the output pulse widths and ``KIND_shrink_error_ps``, the worse launch's difference.
 
 The Liberty mean was checked once by hand for the jv_inv_1 chain at tt, from the committed Liberty
-read as text with the bilinear interpolation written out (slews and delays in ps, loads in fF).
-Every stage drives one jv_inv_1 input, 2.557 fF on both edges. Stage 0 is the shaping stage, whose
-delay is not counted. From stage 6 on the delays repeat to 0.0001 ps.
+of commit 7b7a58d read as text with the bilinear interpolation written out (slews and delays in ps,
+loads in fF). Every stage drives one jv_inv_1 input, 2.557 fF on both edges. Stage 0 is the shaping
+stage, whose delay is not counted. From stage 6 on the delays repeat to 0.001 ps.
 
 =====  ========  =======  =====  ==========  ============  ===========================  ======
 stage  edge out  slew in  load   slew index  load index    table corners                delay
 =====  ========  =======  =====  ==========  ============  ===========================  ======
-0      rise      60.00    2.557  53, 122     2.557, 5.362  41.57 54.68 59.95 79.99      43.438
-0      fall      60.00    2.557  53, 122     2.557, 5.362  43.75 58.77 61.60 82.63      45.558
-1      rise      28.79    2.557  23, 53      2.557, 5.362  29.68 42.61 41.57 54.68      31.979
-1      fall      31.32    2.557  23, 53      2.557, 5.362  33.10 48.12 43.75 58.77      36.049
-2      rise      25.05    2.557  23, 53      2.557, 5.362  29.68 42.61 41.57 54.68      30.495
-2      fall      25.64    2.557  23, 53      2.557, 5.362  33.10 48.12 43.75 58.77      34.035
-3      rise      24.46    2.557  23, 53      2.557, 5.362  29.68 42.61 41.57 54.68      30.263
-3      fall      25.03    2.557  23, 53      2.557, 5.362  33.10 48.12 43.75 58.77      33.818
-4      rise      24.40    2.557  23, 53      2.557, 5.362  29.68 42.61 41.57 54.68      30.238
-4      fall      24.94    2.557  23, 53      2.557, 5.362  33.10 48.12 43.75 58.77      33.784
-5      rise      24.39    2.557  23, 53      2.557, 5.362  29.68 42.61 41.57 54.68      30.234
-5      fall      24.93    2.557  23, 53      2.557, 5.362  33.10 48.12 43.75 58.77      33.780
-6-31   rise      24.39    2.557  23, 53      2.557, 5.362  29.68 42.61 41.57 54.68      30.234
-6-31   fall      24.93    2.557  23, 53      2.557, 5.362  33.10 48.12 43.75 58.77      33.780
+0      rise      60.00    2.557  53, 122     1.278, 3.009  33.88 43.88 47.71 63.70      43.122
+0      fall      60.00    2.557  53, 122     1.278, 3.009  35.60 46.21 49.14 65.45      45.237
+1      rise      28.88    2.557  23, 53      1.278, 3.009  23.60 31.74 33.88 43.88      31.900
+1      fall      31.45    2.557  23, 53      1.278, 3.009  25.98 35.54 35.60 46.21      35.971
+2      rise      25.10    2.557  23, 53      1.278, 3.009  23.60 31.74 33.88 43.88      30.430
+2      fall      25.79    2.557  23, 53      1.278, 3.009  25.98 35.54 35.60 46.21      34.009
+3      rise      24.49    2.557  23, 53      1.278, 3.009  23.60 31.74 33.88 43.88      30.193
+3      fall      25.16    2.557  23, 53      1.278, 3.009  25.98 35.54 35.60 46.21      33.792
+4      rise      24.42    2.557  23, 53      1.278, 3.009  23.60 31.74 33.88 43.88      30.167
+4      fall      25.06    2.557  23, 53      1.278, 3.009  25.98 35.54 35.60 46.21      33.757
+5      rise      24.41    2.557  23, 53      1.278, 3.009  23.60 31.74 33.88 43.88      30.163
+5      fall      25.05    2.557  23, 53      1.278, 3.009  25.98 35.54 35.60 46.21      33.753
+6-31   rise      24.41    2.557  23, 53      1.278, 3.009  23.60 31.74 33.88 43.88      30.163
+6-31   fall      25.04    2.557  23, 53      1.278, 3.009  25.98 35.54 35.60 46.21      33.752
 =====  ========  =======  =====  ==========  ============  ===========================  ======
 
-Stages 1 to 5 give tplh - tphl of -4.070, -3.540, -3.555, -3.546 and -3.546 ps, and stages 6 to 31
-give -3.546 ps each, a mean of -3.563 ps. The bench's Liberty mean is -3.563 ps.
+Stages 1 to 5 give tplh - tphl of -4.072, -3.579, -3.598, -3.590 and -3.590 ps, and stages 6 to 31
+give -3.590 ps each, a mean of -3.605 ps. The bench's Liberty mean is -3.605 ps.
 
 The measured change was checked once with a second simulation, ``PYTHONPATH=. python3 -m
 study.chain_check inv``. It runs the bench's jv_inv_1 chain at tt, and the same chain cut to three
@@ -337,35 +333,31 @@ by 0.006 ps.
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/javot.toml chain -j 2`` with ``taskset -c 6,7``, on the extracted
-netlists with the stand-in tie, in ps:
+From ``signoff sim signoff/javot.toml chain -j 2`` with ``taskset -c 0,1`` at commit 6e831b2, on
+the extracted netlists, in ps:
 
 =====  ======  ===========  ==========  =======  ======  ============  =============
 chain  corner  high launch  low launch  Liberty  error   output, high  output, low
 =====  ======  ===========  ==========  =======  ======  ============  =============
-inv    tt      -3.194       -3.193      -3.563   0.370   1503.3        1496.7
-nand2  tt      -3.521       -3.522      -4.279   0.758   1500.5        1499.6
-maj3   tt      -13.441      -20.130     -23.201  9.760   1936.1        849.9
-inv    ss      -3.385       -3.384      -4.413   1.028   1503.0        1496.9
-nand2  ss      -4.916       -4.913      -6.386   1.473   1498.2        1502.0
-maj3   ss      -13.646      -22.574     -25.896  12.250  1942.2        772.0
+inv    tt      -3.194       -3.193      -3.605   0.412   1503.3        1496.7
+nand2  tt      -3.522       -3.523      -4.275   0.753   1500.5        1499.6
+maj3   tt      -13.439      -20.130     -23.073  9.634   1936.1        849.9
+inv    ss      -3.385       -3.384      -4.442   1.058   1503.0        1496.9
+nand2  ss      -4.916       -4.913      -6.470   1.557   1498.2        1502.0
+maj3   ss      -13.645      -22.574     -25.735  12.090  1942.2        772.0
 =====  ======  ===========  ==========  =======  ======  ============  =============
 
-Both corners ran side by side in 1 min 43 s, each ngspice run taking 96 s for the deck's 1,720
-time points. The time step is held at 5 ps: at 2 ps the jv_inv_1 chain moved by 0.12 ps, and at
-8 ps by a further 0.21 ps.
+Both corners ran side by side in 67 s. Each run is 1,720 time points of about 1,270 kit transistors.
+The time step is held at 5 ps: at 2 ps the jv_inv_1 chain moved by 0.12 ps, and at 8 ps by a
+further 0.21 ps. The same figures came out of earlier trials with a stand-in tie cell written into
+the deck, to the third decimal but for the Liberty column, which the lower load axis of commit
+7b7a58d moved by up to 0.17 ps.
 
 The fault liberty_inv_rise adds 10 ps to every entry of jv_inv_1's cell_rise table in the committed
 tt Liberty. The bench reads that file itself and nothing it runs is built from it, so the fault has
 no build step. In ``signoff run signoff/javot.toml --only faults`` with ``taskset -c 6,7`` and the
-stand-in tie in the deck, it was caught by spec:chain_inv at 9.631 ps (tt), the Liberty mean
-having moved from -3.563 to +6.437 ps.
-
-The chain misses the plan's 4 minutes of ``signoff run`` on two cores. The same run of the faults
-check ran the bench again in its clean copy (147 s, both corners side by side) and in the fault's
-copy (191 s of one core, the corners in turn), so with the spec check's 103 s the chain takes about
-5.8 minutes of the two cores. Each run is 1,720 time points of about 1,270 kit transistors, and
-the time step is what the jv_inv_1 chain needs. Device bypass cut a run by 8% only.
+stand-in tie in the deck, on the Liberty before commit 7b7a58d, it was caught by spec:chain_inv at
+9.631 ps (tt), the Liberty mean having moved from -3.563 to +6.437 ps.
 
 The jv_maj3_1 chain
 ~~~~~~~~~~~~~~~~~~~
@@ -413,11 +405,11 @@ tt      3.37 fF             3.15 fF             3.88, 3.85 fF
 ss      3.31 fF             3.06 fF             3.78, 3.75 fF
 ======  ==================  ==================  ==================================
 
-At the settled chain's own slews the Liberty tables give tplh - tphl of -21.55 ps at tt with the
-pin capacitances and -19.28 ps with the delay-equivalent loads, against -19.04 ps simulated (ss:
--23.83 and -20.60 against -21.10). The overstated falling load also slows the Liberty's falling
-transitions, from which the bench takes the next stage's slew, so the bench's Liberty mean is
--23.20 ps at tt.
+At the settled chain's own slews the Liberty tables of commit 2c91430 give tplh - tphl of -21.55 ps
+at tt with the pin capacitances and -19.28 ps with the delay-equivalent loads, against -19.04 ps
+simulated (ss: -23.83 and -20.60 against -21.10). The overstated falling load also slows the
+Liberty's falling transitions, from which the bench takes the next stage's slew, so the bench's
+Liberty mean is -23.07 ps at tt.
 
 The third cause is the characteriser's falling window. The plan has each measured edge start from
 settled inputs, but each table copy's input still falls 12 ns after it rose, so the Liberty's
