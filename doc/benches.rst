@@ -282,10 +282,10 @@ the time step is what the jv_inv_1 chain needs. Device bypass cut a run by 8% on
 The jv_maj3_1 chain
 ~~~~~~~~~~~~~~~~~~~
 
-The jv_maj3_1 row misses its 2 ps bound at both corners, and it stays on the pending list. Three
-causes were found with ``PYTHONPATH=. python3 -m study.chain_maj3 --corner tt`` (and ``--corner ss
---widths 1.5,12``), which runs short jv_maj3_1 chains with the side inputs on the rails, as the
-characteriser holds them, and measures the third stage.
+The jv_maj3_1 row misses its 2 ps bound at both corners, and it stays on the pending list.
+``PYTHONPATH=. python3 -m study.chain_maj3 --corner tt`` (and ``--corner ss --widths 1.5,12``) runs
+short jv_maj3_1 chains with the side inputs on the rails, as the characteriser holds them, and
+measures the third stage. It shows four causes, one in the cell and three in the characteriser.
 
 The first cause is the cell. Its delays depend on how long A has been still, because nodes of the
 mirror stack settle over microseconds. With B high, the node between the A and B pfets floats
@@ -326,17 +326,30 @@ ss      3.31 fF             3.06 fF             3.78, 3.75 fF
 ======  ==================  ==================  ==================================
 
 At the settled chain's own slews the Liberty tables give tplh - tphl of -21.55 ps at tt with the
-pin capacitances and -19.28 ps with the delay-equivalent loads, against -19.04 ps simulated (ss:
--23.83 and -20.60 against -21.10). The overstated falling load also slows the Liberty's falling
-transitions, from which the bench takes the next stage's slew, so the bench's Liberty mean is
--23.20 ps at tt.
+pin capacitances, against -19.04 ps simulated (ss: -23.83 against -21.10 ps). The overstated
+falling load also slows the Liberty's falling transitions, from which the bench takes the next
+stage's slew, so the bench's Liberty mean is -23.20 ps at tt.
 
-The third cause is the characteriser's falling window. The plan has each measured edge start from
-settled inputs, but each table copy's input still falls 12 ns after it rose, so the Liberty's
-falling delays carry part of the first cause.
+The third and fourth causes are the characteriser's input edges. Each table copy is driven by a
+straight ramp, and its input falls 12 ns after it rose, although the plan has every measured edge
+start from settled inputs. The study drives single copies by straight ramps of the chain's own 20%
+to 80% times into the delay-equivalent loads (ps):
 
-The fixes belong to the characteriser (settled falling windows, and rise and fall capacitance that
-match a driver's delay) and to the cell (a mirror stack without a node that floats on the output
-side of an off device). With both characteriser fixes the settled edges would agree with the
-Liberty within 0.5 ps at both corners, and the high launch would still read about 5 ps (tt) and
-6 ps (ss) off because of the cell.
+======  ==================  ==================  =====================  ==========  ==========
+corner  ramp tplh, settled  ramp tphl, settled  ramp tphl, 12 ns on    chain tplh  chain tphl
+======  ==================  ==================  =====================  ==========  ==========
+tt      130.51              153.13              149.99                 134.21      153.26
+ss      168.27              193.64              189.00                 172.89      193.99
+======  ==================  ==================  =====================  ==========  ==========
+
+A straight ramp makes the rising delay 3.7 ps (tt) and 4.6 ps (ss) shorter than the edge of a
+driving stage with the same 20% to 80% time, and the unsettled window makes the falling delay
+3.1 and 4.6 ps shorter. At the delay-equivalent loads the two nearly cancel, and the present tables
+come within 0.24 ps (tt) and 0.50 ps (ss) of the settled chain there. Settling the falling window
+alone would move them 3.6 and 4.3 ps away.
+
+The characteriser's three causes must therefore be fixed together: rise and fall capacitance that
+match a driver's delay, input edges shaped by a driving gate, and settled falling windows. The
+cell's cause needs a mirror stack without a node that floats on the output side of an off device.
+With the Liberty true to settled edges, the high launch would still read about 5 ps (tt) and 6 ps
+(ss) off because of the cell.

@@ -44,6 +44,32 @@ def delays(prefix):
             f".meas tran {prefix}_slew_fall trig {before} val={high} fall=1 targ {before} val={low} fall=1"]
 
 
+def ramps(side, ports, entry, slews, loads):
+    """Copies driven by straight ramps of the measured 20% to 80% times into the delay-equivalent loads: a settled
+    rise, a settled fall, and a fall one characterisation window after a rise."""
+    start, later = characterize.FIRST_EDGE, characterize.FIRST_EDGE + characterize.HALF_PERIOD
+    rise, fall = characterize.ramp(slews["rise"] * 1e-3), characterize.ramp(slews["fall"] * 1e-3)
+    sources = {"rise": [(0, 0), (start, 0), (start + rise, 1)],
+               "fall": [(0, 1), (start, 1), (start + fall, 0)],
+               "later": [(0, 0), (start, 0), (start + rise, 1), (later, 1), (later + fall, 0)]}
+    sides = {pin: "vdd" if level else "0" for pin, level in side}
+    lines = []
+    for name, points in sources.items():
+        load = loads["rise" if name == "rise" else "fall"]
+        lines += [f"vramp_{name} ramp_{name}_in 0 pwl(" + " ".join(f"{time:.6g}n {{vdd*{level}}}" for time, level in points) + ")",
+                  spice.instance(f"ramp_{name}", CELL, ports, sides | {"A": f"ramp_{name}_in", "X": f"ramp_{name}_out"}),
+                  f"cramp_{name} ramp_{name}_out 0 {load:.4g}f"]
+        edge = "rise" if name == "rise" else "fall"
+        kind = "tplh" if name == "rise" else "tphl"
+        lines.append(f".meas tran ramp_{name}_{kind} trig v(ramp_{name}_in) val={{vdd*0.5}} {edge}=1 "
+                     f"targ v(ramp_{name}_out) val={{vdd*0.5}} {edge}=1")
+    return lines
+
+
+def ramp_stop():
+    return characterize.FIRST_EDGE + characterize.HALF_PERIOD + 1.5
+
+
 def run(folder, header, lines, stop):
     path = Path(folder) / "study.sp"
     path.write_text("\n".join([f"* {CELL} chain study", f'.include "{header}"', f'.include "{NETLIST}"', ".option klu",
@@ -122,6 +148,13 @@ def main(argv=None):
                   f"Liberty rise_capacitance {pin_load['rise'] * 1e3:.2f} fF, fall_capacitance {pin_load['fall'] * 1e3:.2f} fF")
             for label, (rise, fall, _) in figures.items():
                 print(f"  Liberty at the measured slews and {label} loads: tplh {rise:.2f} ps, tphl {fall:.2f} ps, tplh - tphl {rise - fall:.2f} ps")
+
+            # STRAIGHT RAMPS, AS THE CHARACTERISER DRIVES
+            found = run(folder, header, ramps(side, ports, entry, slews, equivalent), ramp_stop())
+            rise, fall, later = ps(found, "ramp_rise_tplh"), ps(found, "ramp_fall_tphl"), ps(found, "ramp_later_tphl")
+            print(f"  straight ramps at the measured slews into the delay-equivalent loads: tplh {rise:.2f} ps and tphl {fall:.2f} ps "
+                  f"from settled inputs, tphl {later:.2f} ps {characterize.HALF_PERIOD:g} ns after a rise; tplh - tphl {rise - fall:.2f} ps settled, "
+                  f"{rise - later:.2f} ps with the later fall")
     return 0
 
 
