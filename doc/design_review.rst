@@ -218,7 +218,7 @@ more cases.
      - ``tests/test_chain.py``: one chain read from a high and a low launch gives one mean, where
        signing by position gives opposite signs, and a non-inverting chain with tplh under tphl
        reads negative. In the chain bench at tt the two jv_inv_1 launches read -3.194 and
-       -3.193 ps against a Liberty -3.563 ps, and the low launch's log signed by position reads
+       -3.193 ps against a Liberty -3.605 ps, and the low launch's log signed by position reads
        +3.193 ps.
    * - 6
      - The jv_maj3_1 chain loses about 0.8 ns over 31 stages at ss in its shrinking polarity, so a
