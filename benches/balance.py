@@ -46,14 +46,7 @@ def drawn(entries, cells=CELLS):
 
 
 def order(name):
-    """Port order of the cell's hand-written schematic."""
-    path = ROOT / "cells" / name / f"{name}.cdl"
-    if not path.is_file():
-        raise BalanceError(f"{path}: no schematic")
-    try:
-        return spice.ports(path, name)
-    except spice.SpiceError as error:
-        raise BalanceError(str(error)) from None
+    return spice.schematic_ports(name, ROOT)
 
 
 # CHAIN

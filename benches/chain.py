@@ -1,10 +1,8 @@
-import argparse
 import dataclasses
 import sys
-from pathlib import Path
 
-from javot import ROOT, liberty, logic, rules, spice
-from javot.rules import RuleError, library
+from javot import ROOT, bench, liberty, logic, rules, spice
+from javot.rules import library
 
 STAGES = 31                         # measured, between the shaping stage and the terminating one
 LAUNCH_AT = 0.2                     # ns, start of the launch pulse's first edge
@@ -55,14 +53,7 @@ def polarities(stage, entries, launch, count=STAGES):
 
 # DECK
 def order(name):
-    """Port order of the cell's hand-written schematic."""
-    path = ROOT / "cells" / name / f"{name}.cdl"
-    if not path.is_file():
-        raise ChainError(f"{path}: no schematic")
-    try:
-        return spice.ports(path, name)
-    except spice.SpiceError as error:
-        raise ChainError(str(error)) from None
+    return spice.schematic_ports(name, ROOT)
 
 
 def tie_pins(entries):
@@ -235,23 +226,7 @@ def report(text, path, entries=None):
 
 # COMMAND LINE
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches.chain")
-    commands = parser.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("deck", help="write the bench deck")
-    write.add_argument("out", nargs="?", default=DECK)
-    post = commands.add_parser("post", help="figures from the run's log in $SIGNOFF_DIR")
-    post.add_argument("--log", help="default: $SIGNOFF_DIR/run.log")
-    options = parser.parse_args(argv)
-    try:
-        if options.command == "deck":
-            Path(options.out).write_text(deck())
-            return 0
-        text = spice.run_log(options.log)
-        print("\n".join(report(text, rules.corner_liberty())))
-    except (ChainError, RuleError, liberty.LibertyError, spice.SpiceError) as error:
-        print(f"benches.chain: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return bench.command("benches.chain", argv, DECK, deck, lambda text: report(text, rules.corner_liberty()), (ChainError,))
 
 
 if __name__ == "__main__":

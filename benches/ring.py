@@ -1,10 +1,8 @@
-import argparse
 import dataclasses
 import sys
-from pathlib import Path
 
-from javot import ROOT, liberty, logic, rules, spice
-from javot.rules import RuleError, library
+from javot import ROOT, bench, liberty, logic, rules, spice
+from javot.rules import library
 
 ENABLE_AT = 0.2                     # ns, start of the enable's rise
 EDGE = 0.1                          # ns, 0 to 100% ramp of the enable
@@ -76,10 +74,7 @@ def instance(name, cell, ports, entry, ring_in, out, side):
 
 
 def order(name):
-    try:
-        return spice.ports(ROOT / "cells" / name / f"{name}.cdl", name)
-    except spice.SpiceError as error:
-        raise RingError(str(error)) from None
+    return spice.schematic_ports(name, ROOT)
 
 
 def ring_lines(name, ports, entries):
@@ -194,23 +189,7 @@ def report(text, path, entries=None):
 
 # COMMAND LINE
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches.ring")
-    commands = parser.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("deck", help="write the bench deck")
-    write.add_argument("out", nargs="?", default=DECK)
-    post = commands.add_parser("post", help="figures from the run's log in $SIGNOFF_DIR")
-    post.add_argument("--log", help="default: $SIGNOFF_DIR/run.log")
-    options = parser.parse_args(argv)
-    try:
-        if options.command == "deck":
-            Path(options.out).write_text(deck())
-            return 0
-        text = spice.run_log(options.log)
-        print("\n".join(report(text, rules.corner_liberty())))
-    except (RingError, RuleError, liberty.LibertyError, spice.SpiceError) as error:
-        print(f"benches.ring: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return bench.command("benches.ring", argv, DECK, deck, lambda text: report(text, rules.corner_liberty()), (RingError,))
 
 
 if __name__ == "__main__":

@@ -94,3 +94,11 @@ def netlists(given, cells, folder):
     if missing := [cell for cell in cells if cell not in found]:
         raise SpiceError(f"no subcircuit {missing[0]} in {', '.join(str(path) for path in paths)}")
     return [str(path) for path in paths]
+
+
+def schematic_ports(name, root):
+    """The port order of a cell's hand-written schematic, root/cells/NAME/NAME.cdl."""
+    path = Path(root) / "cells" / name / f"{name}.cdl"
+    if not path.is_file():
+        raise SpiceError(f"{path}: no schematic")
+    return ports(path, name)

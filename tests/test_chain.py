@@ -331,7 +331,7 @@ class DeckTest(unittest.TestCase):
                     elif text is not None:
                         (Path(folder) / "cells" / cell / f"{cell}.cdl").write_text(text)
                 with mock.patch.object(chain, "ROOT", Path(folder)), mock.patch.object(chain, "order", REAL_ORDER):
-                    with self.assertRaisesRegex(ChainError, message):
+                    with self.assertRaisesRegex(spice.SpiceError, message):
                         chain.deck(self.entries)
 
     def test_tie_missing_or_without_both_levels_fails(self):
