@@ -1,7 +1,7 @@
-import dataclasses
 import sys
 
 from javot import ROOT, bench, liberty, logic, rules, spice
+from javot.bench import Stage
 from javot.rules import library
 
 STAGES = 31                         # measured, between the shaping stage and the terminating one
@@ -19,12 +19,6 @@ class ChainError(Exception):
 
 
 # CHAINS
-@dataclasses.dataclass(frozen=True)
-class Stage:
-    cell: str
-    side: tuple = ()                # ((pin, level), ...) of the inputs that the chain does not drive
-
-
 # jv_maj3_1 is chained through A with B high and C low, the state of the ring bench, so both benches check
 # one when arc. Of A's two states it is the one whose edges depend least on how long A has been still.
 CHAINS = {

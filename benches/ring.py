@@ -1,7 +1,7 @@
-import dataclasses
 import sys
 
 from javot import ROOT, bench, liberty, logic, rules, spice
+from javot.bench import Stage
 from javot.rules import library
 
 ENABLE_AT = 0.2                     # ns, start of the enable's rise
@@ -21,12 +21,6 @@ class RingError(Exception):
 
 
 # RINGS
-@dataclasses.dataclass(frozen=True)
-class Stage:
-    cell: str
-    side: tuple = ()                # ((pin, level), ...) of the inputs that the ring does not drive
-
-
 NAND = Stage("jv_nand2_1", (("B", 1),))
 INVERTER = Stage("jv_inv_1")
 MAJORITY = Stage("jv_maj3_1", (("B", 1), ("C", 0)))

@@ -1,10 +1,18 @@
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
 from . import spice
 from .liberty import LibertyError
 from .rules import RuleError
+
+
+@dataclasses.dataclass(frozen=True)
+class Stage:
+    """A cell of a ring or chain, with the levels of the inputs that the structure does not drive."""
+    cell: str
+    side: tuple = ()                # ((pin, level), ...)
 
 
 def command(prog, argv, deck_path, write_deck, figures, errors=()):

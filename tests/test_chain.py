@@ -152,13 +152,18 @@ def by_hand(stage, entries, value, index, launch_slew=0.6 * chain.EDGE):
     return 1e3 * sum(found["rise"] - found["fall"] for found in delays[1:]) / chain.STAGES
 
 
-class LibertyTest(unittest.TestCase):
+class TiltedLibrary(unittest.TestCase):
+    """A synthetic Liberty of the three chained cells, written to a folder of the test's own."""
+
     def setUp(self):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         self.path = Path(folder.name) / "javot.lib"
         liberty_cells.write(self.path, ["jv_inv_1", "jv_nand2_1", "jv_maj3_1"], tilted)
         self.entries = rules.library()
+
+
+class LibertyTest(TiltedLibrary):
 
     def cells(self, path=None):
         return {cell.name: cell for cell in liberty.read(path or self.path).all("cell")}
@@ -220,13 +225,9 @@ class LibertyTest(unittest.TestCase):
 
 
 # REPORT
-class ReportTest(unittest.TestCase):
+class ReportTest(TiltedLibrary):
     def setUp(self):
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        self.path = Path(folder.name) / "javot.lib"
-        liberty_cells.write(self.path, ["jv_inv_1", "jv_nand2_1", "jv_maj3_1"], tilted)
-        self.entries = rules.library()
+        super().setUp()
         cells = {cell.name: cell for cell in liberty.read(self.path).all("cell")}
         self.reference = {name: chain.liberty_difference(stage, cells, self.entries)[0] for name, stage in chain.CHAINS.items()}
 
