@@ -15,7 +15,7 @@ A session loads a short series of circuits in turn and frees each one before the
   jv_inv_1 input through a ramp. From the two output transitions the load that reaches the 1.5 ns
   maximum transition is found by linear interpolation, the least over the cell's arcs and edges.
   Half the input charge of jv_inv_1 over its swing gives the lightest load, so that every drawn
-  cell's input (the least is jv_nand2_1 B, 1.85 fF at tt) lies inside the tables, and the run
+  cell's input (the least is jv_dice_1 GATE, 1.57 fF at tt) lies inside the tables, and the run
   stops if a characterised input pin is lighter than it.
 - Each arc then gets a table circuit of its own. It holds one copy of the cell for each of the
   seven loads, each with its own supply, input source and load capacitor, and runs one transient
