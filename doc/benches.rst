@@ -81,7 +81,7 @@ Time
 The deck holds about 1,070 kit transistors, 88% of them in the six jv_maj3_1 arcs, and runs about
 740 time points at the 5 ps step. One run alone on one core of this machine takes 37 s, of which
 30 s are the transient and 7 s setting up the kit's models. The 32 runs are then about 590 s on
-two cores, against the plan's 6 minutes.
+two cores, and in ``make test`` they took 455 s, against the plan's 6 minutes.
 
 - A 7.5 ps step saves 14% of the transient and moves jv_inv_1 by 0.08 points. A 10 ps step saves
   37% and moves it by 0.18, on top of the capacitors' 0.09 to 0.11.
@@ -97,7 +97,8 @@ The balance share of the spec check of ``signoff run``, on a clean clone with ``
 run                                                    balance share
 =====================================================  ==================
 commit f070096, 16 copies per arc, 4.5 ns              about 980 s of 1222 s
-commit 2c91430, capacitors, 3.7 ns                     657 s
+commit 2c91430, capacitors, 3.7 ns                     657 s, other work on the other cores
+commit 3c57911, the same deck                          455 s
 =====================================================  ==================
 
 Rings
@@ -358,6 +359,12 @@ tt Liberty. The bench reads that file itself and nothing it runs is built from i
 no build step. In ``signoff run signoff/javot.toml --only faults`` with ``taskset -c 6,7`` and the
 stand-in tie in the deck, on the Liberty before commit 7b7a58d, it was caught by spec:chain_inv at
 9.631 ps (tt), the Liberty mean having moved from -3.563 to +6.437 ps.
+
+In ``make test`` of a clean clone of commit 3c57911 with ``taskset -c 0,1``, the chain's two runs
+in the spec check took 146 s together (73 s of the two cores), and the fault's copy ran the bench
+again at tt and ss in 141 s of one core, while the faults check ran its other faults on the other.
+The bench and its fault take about 2.4 minutes of the two cores, within the plan's 4. There the
+fault was caught by spec:chain_inv at 9.589 ps (tt), against 0.412 ps without it.
 
 The jv_maj3_1 chain
 ~~~~~~~~~~~~~~~~~~~
