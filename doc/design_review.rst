@@ -188,8 +188,8 @@ more cases.
      - The central cells' deck holds jv_inv_1, jv_nand2_1 and jv_maj3_1 only. Balance rows of later
        cells go on a second deck at tt and ss without samples.
      - The second deck is written with the first cell that is not central. The central deck's
-       share of ``signoff run`` on two cores is 455 s (the bench note), over the plan's 6 minutes
-       and open as ``plan:budget:balance``.
+       share of ``signoff run`` on two cores was 280 s to 657 s in three timed runs (the bench note),
+       and stays open as ``plan:budget:balance``.
    * - 3
      - A linear sweep in 10 mV steps from 1.8 V down to where the rings die is about 150 runs per ring
        and corner, 30 to 40 minutes per corner against the 5 minutes of the ring and supply benches.
@@ -258,7 +258,8 @@ worked it through the decks that ``signoff run`` composes at tt and ss.
      - The window shrinks as well. The rising launch moves to 0.2 ns and the run stops 1.5 ns after
        the falling launch. The 2 ns between the two launches stays, because jv_maj3_1's floating
        mirror node keeps charge from the rising edge and a 1.3 ns gap moved its skews by up to
-       0.35 points. ``plan:budget:balance`` stays open until a timed run meets the budget.
+       0.35 points. ``plan:budget:balance`` stays open until timed runs meet the budget with
+       the machine under load as well.
      - The bench's share of ``signoff run`` on two cores, in the bench note.
    * - 2
      - The kit draws each device's mismatch in netlist order, so removing the second-level copies
