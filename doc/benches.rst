@@ -81,7 +81,7 @@ Time
 The deck holds about 1,070 kit transistors, 88% of them in the six jv_maj3_1 arcs, and runs about
 740 time points at the 5 ps step. One run alone on one core took 37 s while other work ran on the
 machine, of which 30 s were the transient and 7 s setting up the kit's models. The 32 runs are then
-about 590 s on two cores. In ``make test`` they took from 280 s to 657 s (below), against the plan's
+about 590 s on two cores. In ``make test`` they took from 243 s to 657 s (below), against the plan's
 6 minutes, because the same run took from 18 s to 43 s with the load on the machine's other cores.
 
 - A 7.5 ps step saves 14% of the transient and moves jv_inv_1 by 0.08 points. A 10 ps step saves
@@ -101,6 +101,7 @@ commit f070096, 16 copies per arc, 4.5 ns              about 980 s of 1222 s
 commit 2c91430, capacitors, 3.7 ns                     657 s, other work on the other cores
 commit 3c57911, the same deck                          455 s
 commit c544f51, the same deck, machine otherwise idle  280 s
+commit 8397432, the same deck, machine otherwise idle  243 s
 =====================================================  ==================
 
 Rings
