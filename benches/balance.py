@@ -131,14 +131,8 @@ def capacitances(path, cells):
     for cell in cells:
         if cell not in groups:
             raise BalanceError(f"{path}: no cell {cell}")
-        found[cell] = {}
-        for pin in groups[cell].all("pin"):
-            if pin.get("direction") != "input":
-                continue
-            try:
-                found[cell][pin.name] = float(pin.get("capacitance")) * 1e-12
-            except (TypeError, ValueError):
-                raise BalanceError(f"{path}: {cell} pin {pin.name} has no capacitance") from None
+        inputs = [pin.name for pin in groups[cell].all("pin") if pin.get("direction") == "input"]
+        found[cell] = {pin: liberty.pin_capacitance(groups, cell, pin) * 1e-12 for pin in inputs}
     return found
 
 

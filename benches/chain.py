@@ -161,18 +161,6 @@ def measured(found, name, level, entries):
 
 
 # LIBERTY
-def edge_capacitance(cells, cell, pin, edge):
-    if cell not in cells:
-        raise ChainError(f"the Liberty has no cell {cell}")
-    group = next((found for found in cells[cell].all("pin") if found.name == pin), None)
-    if group is None or group.get(f"{edge}_capacitance") is None:
-        raise ChainError(f"{cell}: pin {pin} has no {edge}_capacitance")
-    try:
-        return float(group.get(f"{edge}_capacitance"))
-    except ValueError:
-        raise ChainError(f"{cell}: pin {pin} has an unreadable {edge}_capacitance") from None
-
-
 def liberty_difference(stage, cells, entries, launch_slew=0.6 * EDGE):
     """ps, the mean Liberty tplh - tphl of the measured stages, and each stage's (tplh, tphl, rising and falling
     output's input slew) in ns.
@@ -188,7 +176,7 @@ def liberty_difference(stage, cells, entries, launch_slew=0.6 * EDGE):
     if flips != inverting(stage, entries):
         raise ChainError(f"{stage.cell}: the Liberty arc's sense {timing.get('timing_sense')} is not the cell list's")
     tables = {table.kind: liberty.values_of(table) for table in timing.groups}
-    load = {edge: edge_capacitance(cells, stage.cell, related, edge) for edge in ("rise", "fall")}
+    load = {edge: liberty.pin_capacitance(cells, stage.cell, related, f"{edge}_capacitance") for edge in ("rise", "fall")}
     delays = [{} for _ in range(STAGES + 1)]
     for first in ("rise", "fall"):
         edge, slew = first, launch_slew

@@ -126,12 +126,7 @@ def loads(stages, cells, entries, tapped):
         for edge in ("rise", "fall"):
             total = 0.0
             for cell, pin in driven:
-                if cell not in cells:
-                    raise RingError(f"the Liberty has no cell {cell}")
-                group = next((pin_group for pin_group in cells[cell].all("pin") if pin_group.name == pin), None)
-                if group is None or group.get(f"{edge}_capacitance") is None:
-                    raise RingError(f"{cell}: pin {pin} has no {edge}_capacitance")
-                total += float(group.get(f"{edge}_capacitance"))
+                total += liberty.pin_capacitance(cells, cell, pin, f"{edge}_capacitance")
             found[(number, edge)] = total
     return found
 

@@ -351,6 +351,19 @@ def lookup(index_1, index_2, rows, first, second):
     return low + (high - low) * x
 
 
+def pin_capacitance(cells, cell, pin, attribute="capacitance"):
+    """pF of one input pin's capacitance attribute; cells maps names to the library's cell groups."""
+    if cell not in cells:
+        raise LibertyError(f"the Liberty has no cell {cell}")
+    group = next((found for found in cells[cell].all("pin") if found.name == pin), None)
+    if group is None or group.get(attribute) is None:
+        raise LibertyError(f"{cell} pin {pin} has no {attribute}")
+    try:
+        return float(group.get(attribute))
+    except ValueError:
+        raise LibertyError(f"{cell} pin {pin} has an unreadable {attribute}") from None
+
+
 def levels(condition):
     """{pin: level} of a when condition such as 'B&!C'."""
     found = {}

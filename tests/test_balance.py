@@ -194,7 +194,7 @@ class SecondLoadTest(unittest.TestCase):
 
     def test_missing_pin_capacitance_fails(self):
         self.set_capacitance("jv_nand2_1", "B", None)
-        with self.assertRaisesRegex(BalanceError, "jv_nand2_1 pin B has no capacitance"):
+        with self.assertRaisesRegex(liberty.LibertyError, "jv_nand2_1 pin B has no capacitance"):
             balance.capacitances(self.path, ["jv_nand2_1"])
 
     def test_pin_missing_from_the_loads_fails(self):

@@ -214,7 +214,7 @@ class LibertyTest(TiltedLibrary):
             text = self.path.read_text()
             start = text.index('cell ("jv_nand2_1")')
             broken.write_text(text[:start] + re.sub(r"fall_capacitance : [^;]+;", replacement, text[start:], count=1))
-            with self.assertRaisesRegex(ChainError, message):
+            with self.assertRaisesRegex(liberty.LibertyError, message):
                 chain.liberty_difference(chain.CHAINS["nand2"], self.cells(broken), self.entries)
 
     def test_missing_cell_fails(self):

@@ -206,6 +206,33 @@ class CommittedLibraryTest(unittest.TestCase):
 
 
 # LOOKUP
+class PinCapacitanceTest(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.path = Path(folder.name) / "javot.lib"
+        cells.write(self.path, ["jv_nand2_1"])
+
+    def groups(self, text=None):
+        if text is not None:
+            self.path.write_text(text)
+        return {group.name: group for group in liberty.read(self.path).all("cell")}
+
+    def test_each_edge_of_each_pin(self):
+        found = self.groups()
+        self.assertAlmostEqual(liberty.pin_capacitance(found, "jv_nand2_1", "A", "rise_capacitance"), max(cells.RISE_CAPACITANCE))
+        self.assertAlmostEqual(liberty.pin_capacitance(found, "jv_nand2_1", "B", "fall_capacitance"), max(cells.FALL_CAPACITANCE))
+
+    def test_missing_or_garbled_capacitance_fails(self):
+        text = self.path.read_text()
+        cases = ((text, "jv_inv_1", "A", "no cell jv_inv_1"), (text, "jv_nand2_1", "C", "pin C has no capacitance"),
+                 (text.replace("capacitance : 0.0028;", "", 1), "jv_nand2_1", "A", "pin A has no capacitance"),
+                 (text.replace("capacitance : 0.0028;", "capacitance : 2.8f;", 1), "jv_nand2_1", "A", "unreadable capacitance"))
+        for changed, cell, pin, message in cases:
+            with self.subTest(message=message), self.assertRaisesRegex(LibertyError, message):
+                liberty.pin_capacitance(self.groups(changed), cell, pin)
+
+
 class LookupTest(unittest.TestCase):
     def test_exact_at_grid_points(self):
         for row, slew in enumerate(LOOKUP_SLEWS):

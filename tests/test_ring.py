@@ -174,7 +174,7 @@ class LibertySumTest(unittest.TestCase):
 
     def test_missing_cell_fails(self):
         del self.cells["jv_buf_2"]
-        with self.assertRaisesRegex(RingError, "no cell jv_buf_2"):
+        with self.assertRaisesRegex(liberty.LibertyError, "no cell jv_buf_2"):
             ring.liberty_period(ring.RINGS["inv"], self.cells, self.entries)
 
 
