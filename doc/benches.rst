@@ -102,6 +102,7 @@ commit 2c91430, capacitors, 3.7 ns                     657 s, other work on the 
 commit 3c57911, the same deck                          455 s
 commit c544f51, the same deck, machine otherwise idle  280 s
 commit 8397432, the same deck, machine otherwise idle  243 s
+commit 1dd5210, the same deck, machine otherwise idle  299 s
 =====================================================  ==================
 
 Rings

@@ -188,7 +188,7 @@ more cases.
      - The central cells' deck holds jv_inv_1, jv_nand2_1 and jv_maj3_1 only. Balance rows of later
        cells go on a second deck at tt and ss without samples.
      - The second deck is written with the first cell that is not central. The central deck's
-       share of ``signoff run`` on two cores was 243 s to 657 s in four timed runs (the bench note),
+       share of ``signoff run`` on two cores was 243 s to 657 s in five timed runs (the bench note),
        and stays open as ``plan:budget:balance``.
    * - 3
      - A linear sweep in 10 mV steps from 1.8 V down to where the rings die is about 150 runs per ring
