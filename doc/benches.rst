@@ -444,3 +444,69 @@ match a driver's delay, input edges shaped by a driving gate, and settled fallin
 cell's cause needs a mirror stack without a node that floats on the output side of an off device.
 With the Liberty true to settled edges, the high launch would still read about 5 ps (tt) and 6 ps
 (ss) off because of the cell.
+
+Latch energy
+------------
+
+The latch energy bench re-simulates jv_dice_1's internal energy at points of the committed Liberty
+at each corner. ``python3 -m benches.latch_energy`` is a command bench: it reads the corner's
+Liberty, writes a deck of one copy for each point into its run folder, with the netlist and model
+header that signoff gives, and runs it in one ngspice batch run.
+
+=====  ====================================================================================
+arc    copy
+=====  ====================================================================================
+D      GATE tied high; D rises at 3 ns and falls at 37 ns
+GATE   GATE falls at 1 ns with D low, D rises at 2 ns, GATE rises at 3 ns (Q rises), falls at
+       33 ns, D falls at 35 ns, GATE rises at 37 ns (Q falls)
+=====  ====================================================================================
+
+The measured edges are straight ramps whose 20% to 80% time is the table's slew, and the load is a
+capacitor of the table's load index. Each arc is taken at the heaviest load with the fastest slew
+and the three slowest, and at the lightest load with the slowest slew. Each window is 30 ns long
+and its supply charge is a ``meas integ`` of the supply current at a 5 ps longest step. The
+standing current is read 0.1 ns before the window ends and taken off the whole window. The bench
+stops if that current moved by more than 2 pA over the 2 ns before, if Q ends a window more than
+1% of vdd off its rail, or if a measured input slew is off its table's by more than 1%.
+
+The rise plus fall internal energy is the energy of both windows less the load's C V\ :sup:`2`,
+and the bench prints each point's simulated and Liberty figure, their difference as a share of the
+simulated one, and the worst as ``error_pct``. The row ``latch_energy_liberty`` holds it to 5%,
+the specification's bound for a Liberty that re-simulates.
+
+The method was checked against a hand figure on a stand-in latch
+(``tests/cases/latch_energy_standin.spice``), whose only internal energy is 10 fF charged to 1.8 V
+on each rise and which leaks 1 nA: every point comes within 1% of 32.4 fJ. On the extracted
+jv_dice_1 at tt, a run at a 1 ps longest step moved no point by more than 0.03% from the 5 ps run.
+At 2 ps the same deck stops with "timestep too small" at the enable copies' shared closing edge, so
+the step stays at 5 ps.
+
+From ``signoff sim signoff/javot.toml latch_energy`` at each corner on the Liberty of commit
+c76d021, rise plus fall in pJ:
+
+======  ===================  =========  =========  =========  =========
+corner  arc, load            slew (ns)  simulated  Liberty    error
+======  ===================  =========  =========  =========  =========
+tt      D, heaviest          0.01       0.18264    0.11897    34.86%
+tt      D, heaviest          0.282      0.19590    0.09038    53.86%
+tt      D, heaviest          0.651      0.23005    0.01746    92.41%
+tt      D, heaviest          1.5        0.30530    -0.46662   252.84%
+tt      D, lightest          1.5        0.30726    0.30727    0.00%
+tt      GATE, heaviest       0.01       0.20666    0.12840    37.87%
+tt      GATE, heaviest       0.282      0.20559    0.08993    56.26%
+tt      GATE, heaviest       0.651      0.20666    0.02502    87.90%
+tt      GATE, heaviest       1.5        0.21044    -0.23728   212.76%
+tt      GATE, lightest       1.5        0.20982    0.20990    0.04%
+ss      D, heaviest          0.01       0.19763    0.13679    30.79%
+ss      D, heaviest          0.282      0.20457    0.10276    49.77%
+ss      D, heaviest          0.651      0.22937    0.01920    91.63%
+ss      D, heaviest          1.5        0.29063    -0.47254   262.59%
+ss      D, lightest          1.5        0.29073    0.29074    0.00%
+ss      GATE, heaviest       0.01       0.22109    0.14146    36.02%
+ss      GATE, heaviest       0.282      0.21976    0.09784    55.48%
+ss      GATE, heaviest       0.651      0.21986    0.02200    90.00%
+ss      GATE, heaviest       1.5        0.22092    -0.27546   224.69%
+ss      GATE, lightest       1.5        0.22008    0.22020    0.06%
+======  ===================  =========  =========  =========  =========
+
+A run takes 19 s (tt) and 20 s (ss) of one core.
