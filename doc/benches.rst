@@ -481,31 +481,31 @@ jv_dice_1 at tt, a run at a 1 ps longest step moved no point by more than 0.03% 
 At 2 ps the same deck stops with "timestep too small" at the enable copies' shared closing edge, so
 the step stays at 5 ps.
 
-From ``signoff sim signoff/javot.toml latch_energy`` at each corner on the Liberty of commit
-c76d021, rise plus fall in pJ:
+From ``signoff sim signoff/javot.toml latch_energy`` at each corner, on the Liberty written with
+20 ns latch windows, rise plus fall in pJ:
 
 ======  ===================  =========  =========  =========  =========
 corner  arc, load            slew (ns)  simulated  Liberty    error
 ======  ===================  =========  =========  =========  =========
-tt      D, heaviest          0.01       0.18264    0.11897    34.86%
-tt      D, heaviest          0.282      0.19590    0.09038    53.86%
-tt      D, heaviest          0.651      0.23005    0.01746    92.41%
-tt      D, heaviest          1.5        0.30530    -0.46662   252.84%
-tt      D, lightest          1.5        0.30726    0.30727    0.00%
-tt      GATE, heaviest       0.01       0.20666    0.12840    37.87%
-tt      GATE, heaviest       0.282      0.20559    0.08993    56.26%
-tt      GATE, heaviest       0.651      0.20666    0.02502    87.90%
-tt      GATE, heaviest       1.5        0.21044    -0.23728   212.76%
+tt      D, heaviest          0.01       0.18264    0.18251    0.07%
+tt      D, heaviest          0.282      0.19590    0.19588    0.01%
+tt      D, heaviest          0.651      0.23005    0.23007    0.01%
+tt      D, heaviest          1.5        0.30530    0.30530    0.00%
+tt      D, lightest          1.5        0.30726    0.30726    0.00%
+tt      GATE, heaviest       0.01       0.20666    0.20646    0.10%
+tt      GATE, heaviest       0.282      0.20559    0.20551    0.04%
+tt      GATE, heaviest       0.651      0.20666    0.20671    0.02%
+tt      GATE, heaviest       1.5        0.21044    0.21051    0.03%
 tt      GATE, lightest       1.5        0.20982    0.20990    0.04%
-ss      D, heaviest          0.01       0.19763    0.13679    30.79%
-ss      D, heaviest          0.282      0.20457    0.10276    49.77%
-ss      D, heaviest          0.651      0.22937    0.01920    91.63%
-ss      D, heaviest          1.5        0.29063    -0.47254   262.59%
+ss      D, heaviest          0.01       0.19763    0.19733    0.16%
+ss      D, heaviest          0.282      0.20457    0.20435    0.11%
+ss      D, heaviest          0.651      0.22937    0.22940    0.01%
+ss      D, heaviest          1.5        0.29063    0.29063    0.00%
 ss      D, lightest          1.5        0.29073    0.29074    0.00%
-ss      GATE, heaviest       0.01       0.22109    0.14146    36.02%
-ss      GATE, heaviest       0.282      0.21976    0.09784    55.48%
-ss      GATE, heaviest       0.651      0.21986    0.02200    90.00%
-ss      GATE, heaviest       1.5        0.22092    -0.27546   224.69%
+ss      GATE, heaviest       0.01       0.22109    0.22082    0.12%
+ss      GATE, heaviest       0.282      0.21976    0.21954    0.10%
+ss      GATE, heaviest       0.651      0.21986    0.21998    0.05%
+ss      GATE, heaviest       1.5        0.22092    0.22104    0.05%
 ss      GATE, lightest       1.5        0.22008    0.22020    0.06%
 ======  ===================  =========  =========  =========  =========
 

@@ -28,8 +28,10 @@ Each copy's input rises at 0.5 ns and falls 12 ns later, as a straight ramp whos
 is the table's slew. Delays are taken at 50% and transitions from 20% to 80%, as in the kit's
 libraries. Internal energy is the supply charge in each 12 ns window times vdd, less the standing
 current of the new state, and less the load's C V\ :sup:`2` on the rising edge, so that rise plus
-fall is the energy beyond the load's. Pin capacitance is the input charge over the swing of the
-copy at 53 ps and the lightest load.
+fall is the energy beyond the load's. The standing current is read 0.2 ns before the window ends
+and again 1 ns earlier, and the characteriser stops if the difference, taken over the whole window,
+would move the energy by more than 1e-4 pJ: the window must end after the output has settled. Pin
+capacitance is the input charge over the swing of the copy at 53 ps and the lightest load.
 
 Supply and input charge are read from charge meters: a current-controlled source copies the
 supply current of a copy into a 1 pF capacitor that starts at 0 V. A ``meas integ`` of the supply
@@ -65,6 +67,8 @@ longest step         0.1 ns in the logic tables, 20 ps in the latch tables, 50 p
                      the constraint circuits
 input edges          a point every 20 ps
 charge meters        1 pF, from 0 V
+settled window       standing current read 0.2 ns and 1.2 ns before the window ends;
+                     apart by at most 1e-4 pJ over the window
 ===================  =================================================================
 
 Latches
@@ -73,12 +77,14 @@ Latches
 A latch (jv_dice_1) is characterised in the same session, after the logic cells.
 
 - Each of its two arcs gets a table circuit like a logic arc's. The data arc runs with the enable
-  tied high, D rising and 8.5 ns later falling. The enable arc sets the copy low, raises D, then
-  raises the enable, drops it, lowers D and raises the enable again, so Q rises on the first
-  measured enable edge and falls on the second. Each supply integral covers the 4 ns after a
-  measured edge, and the enable's fall capacitance comes from the 4 ns after its own fall. The
-  transient's longest step is 20 ps, because at 50 ps the energy of D rising at 1.5 ns into the
-  sixth load at ss was 2.6e-4 pJ off the 2 ps figure.
+  tied high, D rising and 20 ns later falling. The enable arc sets the copy low, raises D, then
+  raises the enable, drops it 20 ns later, lowers D and raises the enable again 40.5 ns after the
+  first, so Q rises on the first measured enable edge and falls on the second. Each supply
+  integral covers the 20 ns after a measured edge, and the enable's fall capacitance comes from
+  the 20 ns after its own fall. Into the heaviest load at the slowest slew, a rising Q draws its
+  load current for longer than a logic output's window holds, and every latch copy at both corners
+  passes the settled-window check. The transient's longest step is 20 ps, because at 50 ps the
+  energy of D rising at 1.5 ns into the sixth load at ss was 2.6e-4 pJ off the 2 ps figure.
 - The latch's leakage copies, every input state with each level it can hold, sit in the leakage
   circuit with a ``.nodeset`` on the labelled storage nets for the stored level. A transient that
   writes the level first still carries the slow charging of the write stacks' inner nodes 20 ns
@@ -144,19 +150,23 @@ Run time
 Until commit 60fb805 a corner's session held one table circuit for all logic arcs and one for the
 latch, and read the models by their ``.lib`` line. In ``make test`` of a clean clone with
 ``taskset -c 0,1`` both CI corners took 898 s at commit 60fb805 and 149 s at commit 622b5b3. A
-rerun of the old tt session alone on one core took 1090 s, and the present one 120 s (a run of
-the committed decks with a time stamp before each circuit, on a machine with one other job).
+rerun of the old tt session alone on one core took 1090 s (a run of the decks with a time stamp
+before each circuit, on a machine with one other job). The decks of commit c76d021, whose latch
+windows were 4 ns long, and the present ones were then run in the same way side by side, each on
+a core of its own, twice. ``make liberty`` with ``taskset -c 0,1`` took 95 s before the latch
+windows grew and 143 s after, each on a machine with other jobs.
 
-=========================  =====================  ===================
-part of the tt session     commit 60fb805 (s)     now (s)
-=========================  =====================  ===================
-sources of the circuits    247                    included below
-probe                      24                     9
-logic tables               254                    33
-latch tables               289                    36
-leakage                    1                      1
-constraints                280                    42
-=========================  =====================  ===================
+=========================  ==================  ==================  ==================
+part of the tt session     commit 60fb805 (s)  commit c76d021 (s)  now (s)
+=========================  ==================  ==================  ==================
+sources of the circuits    247                 included below      included below
+probe                      24                  5.8, 9.9            8.1, 8.0
+logic tables               254                 33.0, 36.6          34.9, 34.1
+latch tables               289                 35.4, 25.7          59.0, 51.6
+leakage                    1                   1.0, 1.0            1.5, 1.0
+constraints                280                 39.1, 32.2          35.4, 31.7
+whole session              1090                114, 105            139, 126
+=========================  ==================  ==================  ==================
 
 Each remedy was measured on its own before it was kept.
 
@@ -178,20 +188,25 @@ in place of one halving per transient          19.8 s for one constraint, one co
 constraint copies in each circuit              one: 71 s, two: 69 s, four: 82 s for all twenty
 =============================================  ===================================================
 
-Before the views were rebuilt, every entry of both CI corners was compared with the committed
-Liberty of commit 60fb805 by ``python3 -m study.liberty_change``, with the tolerance of each kind
-of table below. The worst change of each kind, as a share of its tolerance, is given for the run
-that wrote the views now committed.
+Before the views were last rebuilt, every entry of both CI corners was compared with the committed
+Liberty of commit c76d021 by ``python3 -m study.liberty_change``, with the tolerance of each kind
+of table below. The worst change of each kind is given as a share of its tolerance. Only
+jv_dice_1's internal energy moved past its tolerance, the change that the longer latch windows
+were made for, and every entry of the other cells is unchanged.
 
 ===================  ==========================================  =========  =========
 kind                 tolerance                                   tt         ss
 ===================  ==========================================  =========  =========
-delay                1% or 1 ps                                  0.10       0.11
-transition           1% or 1 ps                                  0.33       0.38
-internal energy      2% or 2e-4 pJ; under 1e-5 pJ by sign        0.72       0.57
-leakage              1%                                          0          0.001
-pin capacitance      1%                                          0.06       0.03
-load index           1%                                          0.001      0.014
+delay                1% or 1 ps                                  0.012      0.013
+transition           1% or 1 ps                                  0.029      0.042
+internal energy      2% or 2e-4 pJ; under 1e-5 pJ by sign        547        607
+leakage              1%                                          0          0
+pin capacitance      1%                                          0.0003     0.0008
+load index           1%                                          0          0
 setup and hold       one halving (5.9 ps)                        0          0
 pulse width          one halving (4.9 ps)                        0          0
 ===================  ==========================================  =========  =========
+
+The largest energy change is GATE to Q rise_power at 0.282 ns into the heaviest load, from -0.0106
+to 0.1049 pJ at tt and from -0.0094 to 0.1120 pJ at ss. The latch energy bench re-simulates the
+mended tables within 0.10% (tt) and 0.16% (ss) (bench note).

@@ -280,3 +280,22 @@ worked it through the decks that ``signoff run`` composes at tt and ss.
        and the study keeps real copies.
      - ``make study``, whose note tabulates the library cells' skews with copies and with capacitors
        at tt and ss.
+
+Fifth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - jv_dice_1's 4 ns energy windows ended before Q settled into heavy loads, so its energies
+       read low and went negative.
+     - serious
+     - 20 ns latch windows, and a check that every window has settled.
+     - Row ``latch_energy_liberty``.

@@ -30,8 +30,10 @@ HALVINGS = 9                        # of each constraint's bracket
 BOUND = 1.5                         # ns, setup and hold brackets run from -BOUND to BOUND
 PULSE_BOUND = 2.5                   # ns, the pulse bracket runs from 0 to PULSE_BOUND
 LATCH_ORIGIN = 4.0                  # ns, first measured enable edge, after the copy is set up
-LATCH_SPAN = 4.0                    # ns, supply integral after each measured edge of a latch
-LATCH_PERIOD = 8.5                  # ns between a latch copy's two measured edges
+LATCH_SPAN = 20.0                   # ns, supply integral after each measured edge of a latch
+LATCH_PERIOD = 2 * LATCH_SPAN + 0.5  # ns between an enable copy's measured edges, its fall window between
+SETTLE_SPAN = 1.0                   # ns before the standing current's read, where it is read again
+SETTLE_ENERGY = 1e-4                # pJ, most that the standing current's change over SETTLE_SPAN may move an energy by
 STEP = 0.05                         # ns, ramp of the edges that only set a copy up
 LATCH_STEP = 0.02                   # ns, longest time step of a latch's table transients, for the energy of a slow edge
 CONSTRAINT_STEP = 0.05              # ns, longest time step of the constraint transients
@@ -191,6 +193,7 @@ def measures(copy, arc, vdd, energy=True, charges=False):
                 f"meas tran {copy.tag}_a{window} find v(m{copy.net}) at={start:.6g}n",
                 f"meas tran {copy.tag}_b{window} find v(m{copy.net}) at={stop:.6g}n",
                 f"meas tran {copy.tag}_l{window} find i(vs{copy.net}) at={stop - SETTLED:.6g}n",
+                f"meas tran {copy.tag}_e{window} find i(vs{copy.net}) at={stop - SETTLED - SETTLE_SPAN:.6g}n",
             ]
         if charges:
             if window == 2 and copy.fall_at is not None:
@@ -266,9 +269,9 @@ def plan(cells, entries):
         latch = entry["kind"] == "sequential"
         for arc in latch_arcs(entry) if latch else logic.arcs(entry):
             enable = arc.sense == "non_unate"
-            timing = {"span": LATCH_SPAN, "period": LATCH_PERIOD} if latch else {}
+            timing = {"span": LATCH_SPAN, "period": LATCH_SPAN} if latch else {}
             if enable:
-                timing |= {"origin": LATCH_ORIGIN, "fall_at": LATCH_ORIGIN + LATCH_SPAN}
+                timing |= {"origin": LATCH_ORIGIN, "period": LATCH_PERIOD, "fall_at": LATCH_ORIGIN + LATCH_SPAN}
             # The enable arc drives the same output stage as the data arc, so only the data arc is probed.
             for load in () if enable else PROBE_LOADS:
                 probes.append(Copy(counter, name, arc=arc, slew=len(SLEWS) - 1, probe=load))
@@ -459,10 +462,16 @@ def figures(found, copy, window, edge, load, vdd):
     delay = need(found, f"{copy.tag}_t{window}") * 1e9 - (start + ramp(SLEWS[copy.slew]) / 2)
     transition = need(found, f"{copy.tag}_s{window}") * 1e9
     supplied = (need(found, f"{copy.tag}_b{window}") - need(found, f"{copy.tag}_a{window}")) * METER
-    charge = supplied + need(found, f"{copy.tag}_l{window}") * copy.span * 1e-9
+    standing = need(found, f"{copy.tag}_l{window}")
+    charge = supplied + standing * copy.span * 1e-9
     energy = charge * vdd * 1e12 - (load * vdd * vdd if edge == "rise" else 0.0)
     if transition <= 0:
         raise CharacterizeError(f"{copy.cell} {copy.arc.related}->{copy.arc.output} {edge}: transition {transition:.4g} ns")
+    moved = abs(standing - need(found, f"{copy.tag}_e{window}")) * copy.span * 1e-9 * vdd * 1e12
+    if moved > SETTLE_ENERGY:
+        raise CharacterizeError(f"{copy.cell} {copy.arc.related}->{copy.arc.output} {edge} at slew {SLEWS[copy.slew]:g} ns and "
+                                f"{load:.4g} pF: the supply current still moves in the last {SETTLE_SPAN:g} ns of its window, "
+                                f"{moved:.3g} pJ over the window")
     return delay, transition, energy
 
 

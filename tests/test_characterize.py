@@ -92,9 +92,9 @@ class CollectTest(unittest.TestCase):
         return {
             f"{copy.tag}_i1": characterize.SLEWS[copy.slew] * 1e-9,
             f"{copy.tag}_t1": window_time(1, 0.030, copy.slew), f"{copy.tag}_s1": 40e-12,
-            f"{copy.tag}_a1": 0.25, f"{copy.tag}_b1": 0.25 + 1e-14 * meter, f"{copy.tag}_l1": 0.0,
+            f"{copy.tag}_a1": 0.25, f"{copy.tag}_b1": 0.25 + 1e-14 * meter, f"{copy.tag}_l1": 0.0, f"{copy.tag}_e1": 0.0,
             f"{copy.tag}_t2": window_time(2, 0.070, copy.slew), f"{copy.tag}_s2": 90e-12,
-            f"{copy.tag}_a2": 0.5, f"{copy.tag}_b2": 0.5 + 3e-14 * meter, f"{copy.tag}_l2": 0.0,
+            f"{copy.tag}_a2": 0.5, f"{copy.tag}_b2": 0.5 + 3e-14 * meter, f"{copy.tag}_l2": 0.0, f"{copy.tag}_e2": 0.0,
             f"{copy.tag}_u1": 0.1, f"{copy.tag}_v1": 0.1 + 3.6e-15 * meter,
             f"{copy.tag}_u2": 0.2, f"{copy.tag}_v2": 0.2 - 5.4e-15 * meter,
         }
@@ -202,11 +202,26 @@ class CollectTest(unittest.TestCase):
 class EnergyTest(unittest.TestCase):
     """25 fC from the supply, 100 nA standing for 12 ns and 0.01 pF of load."""
 
-    def energy(self, window, edge):
+    def energy(self, window, edge, moved=0.0):
+        """moved: A by which the standing current was higher SETTLE_SPAN before its read."""
         copy = Copy(0, "jv_inv_1", arc=arc("negative_unate"), slew=0, load=0)
         found = {f"k0_t{window}": window_time(window, 0.05), f"k0_s{window}": 50e-12,
-                 f"k0_a{window}": 0.4, f"k0_b{window}": 0.4 + 25e-15 / characterize.METER, f"k0_l{window}": -100e-9}
+                 f"k0_a{window}": 0.4, f"k0_b{window}": 0.4 + 25e-15 / characterize.METER, f"k0_l{window}": -100e-9,
+                 f"k0_e{window}": -100e-9 + moved}
         return characterize.figures(found, copy, window, edge, 0.01, VDD)[2]
+
+    def test_settled_current_within_the_bound(self):
+        bound = characterize.SETTLE_ENERGY * 1e-12 / (VDD * characterize.HALF_PERIOD * 1e-9)  # A
+        for sign in (1, -1):
+            self.energy(1, "fall", sign * 0.99 * bound)
+            with self.assertRaisesRegex(CharacterizeError, "still moves"):
+                self.energy(1, "fall", sign * 1.01 * bound)
+
+    def test_missing_second_read_fails(self):
+        copy = Copy(0, "jv_inv_1", arc=arc("negative_unate"), slew=0, load=0)
+        found = {"k0_t1": window_time(1, 0.05), "k0_s1": 50e-12, "k0_a1": 0.4, "k0_b1": 0.5, "k0_l1": -100e-9}
+        with self.assertRaisesRegex(CharacterizeError, "k0_e1"):
+            characterize.figures(found, copy, 1, "fall", 0.01, VDD)
 
     def test_rise_subtracts_load_energy(self):
         self.assertAlmostEqual(self.energy(2, "rise"), (25e-15 - 1.2e-15) * VDD * 1e12 - 0.01 * VDD ** 2, places=12)
@@ -545,7 +560,8 @@ def ramp_delay(ramp, rc):
 class SharedInstanceTest(unittest.TestCase):
     """The ideal buffer's circuit of one arc, seven loads reused at every slew; each load is 10k times its own RC."""
 
-    CMIN, CMAX = 2e-15, 1e-13
+    # At 0.1 pF the 1 ns time constant leaves the slowest rising copy unsettled at the end of its 12 ns window.
+    CMIN, CMAX, UNSETTLED = 2e-15, 5e-14, 1e-13
     CORNER = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
     ENTRY = {"name": "rc_buffer", "kind": "logic", "inputs": ["A"], "outputs": ["Y"], "function": {"Y": "A"}}
 
@@ -555,19 +571,20 @@ class SharedInstanceTest(unittest.TestCase):
         characterize.shared(found)
         return found
 
-    def run_circuit(self, copies, edit=None):
+    def run_circuit(self, copies, edit=None, cmax=None):
         """collect() of the circuit's run, after edit has changed its control lines."""
+        cmax = cmax or self.CMAX
         header = lambda corner, cells, title: [f"* {title}", characterize.OPTIONS, f'.include "{BUFFERS}"']
         with mock.patch.object(characterize, "header", header):
             lines, control = characterize.table_circuit(self.CORNER, copies, {"rc_buffer": self.ENTRY},
                                                         {"rc_buffer": spice.ports(BUFFERS, "rc_buffer")}, VDD, "table1.cir")
         control = edit(control) if edit else control
-        session = ["* shared instances", ".control", f'set value_cmin = "{self.CMIN}"', f'set value_rc_buffer = "{self.CMAX}"',
+        session = ["* shared instances", ".control", f'set value_cmin = "{self.CMIN}"', f'set value_rc_buffer = "{cmax}"',
                    *control, "quit", ".endc", ".end"]
         with tempfile.TemporaryDirectory() as folder:
             (Path(folder) / "table1.cir").write_text("\n".join(lines) + "\n")
             found = spice.values(simulate(folder, session))
-        found |= {"probe_cmin": self.CMIN, "probe_cmax_rc_buffer": self.CMAX}
+        found |= {"probe_cmin": self.CMIN, "probe_cmax_rc_buffer": cmax}
         return characterize.collect(found, self.CORNER, ["rc_buffer"], {"rc_buffer": self.ENTRY}, copies, [])["rc_buffer"]
 
     @classmethod
@@ -607,6 +624,10 @@ class SharedInstanceTest(unittest.TestCase):
         moved.node = next(copy for copy in copies if (copy.slew, copy.load) == (0, 3)).index
         with self.assertRaisesRegex(CharacterizeError, f"copy {moved.tag} was simulated into"):
             self.run_circuit(copies)
+
+    def test_unsettled_window_fails(self):
+        with self.assertRaisesRegex(CharacterizeError, "rise at slew 1.5 ns and 0.1 pF: the supply current still moves"):
+            self.run_circuit(self.copies(), cmax=self.UNSETTLED)
 
     def test_missing_measure_fails(self):
         copies = self.copies()
