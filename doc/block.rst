@@ -20,6 +20,9 @@ bring jv_buf_2 into the block. The pins ``tie_high`` and ``tie_low`` are constan
 synthesis maps onto jv_tie_1, so the tie cells' levels can be read on the chip. The chains
 (``block/chains.v``) are instantiated by hand with ``keep`` as well: 32 copies of jv_inv_1, jv_nand2_1
 or jv_maj3_1 in a row, the first being the shaping stage, from a launch pin to an output pin.
+Because an inverting chain's width changes alternate in sign and cancel, the outputs of the
+jv_inv_1 and jv_nand2_1 chains show almost no change of width. Only the jv_maj3_1 chain's
+per-stage change can be read at its pin. The chain rows take every stage's output in simulation.
 
 Every tied input of the block goes through jv_tie_1. Synthesised logic gets its tie cells from
 Yosys ``hilomap``, one for each constant bit, and hand-built structures take a jv_tie_1 instance

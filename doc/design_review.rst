@@ -284,6 +284,9 @@ worked it through the decks that ``signoff run`` composes at tt and ss.
 Fifth review
 ------------
 
+A fifth reading re-simulated the committed latch tables and read the notes against the extracted
+cells.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 9 30 23
@@ -299,3 +302,9 @@ Fifth review
      - serious
      - 20 ns latch windows, and a check that every window has settled.
      - Row ``latch_energy_liberty``.
+   * - 2
+     - The README claimed the whole latch hardened, though one gate-buffer strike writes D; the block
+       note implied inverting chain outputs show per-stage width change.
+     - minor
+     - Both statements narrowed.
+     - README, template and block notes.

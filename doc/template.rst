@@ -266,8 +266,9 @@ gated by DB (D inverted) and the buffered gate G, and S1 and S3 through a stack 
 ring does the rest. GATE drives one inverter only, and the second inverter of the buffer gives every
 stack a sharp G edge. Without it, a slow GATE edge and a slow D edge together leave both stack devices
 half on, and the stack loses to the ring's pfet: a 1.5 ns GATE slew with a 1.5 ns D slew failed to
-write at any setup time in a transient of the extracted cell at tt. Q is S1 inverted, from an output
-inverter with a 0.84 um pfet.
+write at any setup time in a transient of the extracted cell at tt. The gate buffer is shared by
+both pairs and is not hardened: one strike on it while GATE is low can write D into the latch. Q is
+S1 inverted, from an output inverter with a 0.84 um pfet.
 
 =============  ===========================================================================
 device         fold

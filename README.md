@@ -1,6 +1,6 @@
 # javot
 
-javot is a SKY130 standard-cell library and shuttle test-structure set on a dense 7-track row (2.38 um). Its cells are sized for equal rise and fall delay, and its storage cells are hardened against single-event upsets. Every layout is drawn by a klayout.db script from one rule table, checked against a hand-written CDL schematic, and characterised on the netlist that Magic extracts.
+javot is a SKY130 standard-cell library and shuttle test-structure set on a dense 7-track row (2.38 um). Its cells are sized for equal rise and fall delay, and its storage cells are hardened against single-event upsets on their storage nodes. Every layout is drawn by a klayout.db script from one rule table, checked against a hand-written CDL schematic, and characterised on the netlist that Magic extracts.
 
 ## Fresh machine
 
