@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from javot import liberty, spice
+from javot.characterize import SLEW_MATCH, ramp
 from javot.rules import RuleError, corner_liberty, library
 
 CELL = "jv_dice_1"
@@ -20,7 +21,6 @@ READ = 0.1                          # ns before a window ends, where the standin
 SETTLE_SPAN = 2.0                   # ns before that, where it is read again
 SETTLED_CURRENT = 2e-12             # A, most that the two reads may differ by
 RAIL = 0.01                         # of vdd, from its rail that the output must end each window
-SLEW_MATCH = 0.01                   # share by which the measured input slew may miss its own
 
 
 class LatchEnergyError(Exception):
@@ -69,11 +69,6 @@ def points(tables, latch):
 
 
 # DECK
-def ramp(slew):
-    """Full 0 to 100% time of a straight ramp whose 20% to 80% time is slew."""
-    return slew / 0.6
-
-
 def windows():
     """(start, stop) ns of the two measured windows: the output rises in the first and falls in the second."""
     second = START + WINDOW + GAP
