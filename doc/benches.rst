@@ -509,4 +509,5 @@ ss      GATE, heaviest       1.5        0.22092    0.22104    0.05%
 ss      GATE, lightest       1.5        0.22008    0.22020    0.06%
 ======  ===================  =========  =========  =========  =========
 
-A run takes 19 s (tt) and 20 s (ss) of one core.
+A run takes 19 s (tt) and 20 s (ss) of one core, and both corners side by side took 25 s with
+``taskset -c 4,5`` while other work ran on two more cores.

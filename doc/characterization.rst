@@ -81,10 +81,9 @@ A latch (jv_dice_1) is characterised in the same session, after the logic cells.
   raises the enable, drops it 20 ns later, lowers D and raises the enable again 40.5 ns after the
   first, so Q rises on the first measured enable edge and falls on the second. Each supply
   integral covers the 20 ns after a measured edge, and the enable's fall capacitance comes from
-  the 20 ns after its own fall. Into the heaviest load at the slowest slew, a rising Q draws its
-  load current for longer than a logic output's window holds, and every latch copy at both corners
-  passes the settled-window check. The transient's longest step is 20 ps, because at 50 ps the
-  energy of D rising at 1.5 ns into the sixth load at ss was 2.6e-4 pJ off the 2 ps figure.
+  the 20 ns after its own fall. Every latch copy at both corners passes the settled-window check
+  with these windows. The transient's longest step is 20 ps, because at 50 ps the energy of D
+  rising at 1.5 ns into the sixth load at ss was 2.6e-4 pJ off the 2 ps figure.
 - The latch's leakage copies, every input state with each level it can hold, sit in the leakage
   circuit with a ``.nodeset`` on the labelled storage nets for the stored level. A transient that
   writes the level first still carries the slow charging of the write stacks' inner nodes 20 ns
