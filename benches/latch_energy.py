@@ -1,6 +1,5 @@
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -176,18 +175,8 @@ def run(folder, header, netlist, liberty_path, vdd):
     except spice.SpiceError as error:
         raise LatchEnergyError(str(error)) from None
     folder, header, netlist = Path(folder), Path(header).resolve(), Path(netlist).resolve()
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     (folder / "latch_energy.sp").write_text("\n".join(deck(header, netlist, order, entry, found, vdd)) + "\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", "latch_energy.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    except FileNotFoundError:
-        raise LatchEnergyError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LatchEnergyError("ngspice did not finish within 30 minutes") from None
-    (folder / "latch_energy.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise LatchEnergyError(f"ngspice exited with {done.returncode}; see {folder / 'latch_energy.log'}")
-    return report(done.stdout, found, vdd)
+    return report(spice.batch(folder, "latch_energy.sp", timeout=1800), found, vdd)
 
 
 def main(argv=None):

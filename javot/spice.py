@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import subprocess
 from pathlib import Path
 
 _VALUE = re.compile(r"^\s*([a-z_][\w()]*)\s*=\s*(\S+)")
@@ -102,3 +103,21 @@ def schematic_ports(name, root):
     if not path.is_file():
         raise SpiceError(f"{path}: no schematic")
     return ports(path, name)
+
+
+def batch(folder, deck, timeout=None):
+    """Output of one ngspice batch run of deck in folder, in hsa mode on one thread; fails on a missing
+    ngspice, a time-out or a non-zero exit. The whole output is also written to the deck's .log."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice did not finish {deck} within {timeout} s") from None
+    log = folder / Path(deck).with_suffix(".log").name
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise SpiceError(f"ngspice exited with {done.returncode} on {deck}: {done.stderr[-300:]}; see {log}")
+    return done.stdout

@@ -1,5 +1,4 @@
 import argparse
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -42,11 +41,7 @@ def direct(name, level, inverted):
 def run(folder, lines):
     path = Path(folder) / "check.sp"
     path.write_text("\n".join(lines + [f".tran {chain.STEP}p {chain.STOP:g}n", ".end"]) + "\n")
-    (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    if done.returncode:
-        raise chain.ChainError(f"ngspice exited with {done.returncode}: {done.stderr[-300:]}")
-    return spice.values(done.stdout)
+    return spice.values(spice.batch(folder, path.name))
 
 
 def main(argv=None):

@@ -1,5 +1,4 @@
 import argparse
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -74,11 +73,7 @@ def run(folder, header, lines, stop):
     path = Path(folder) / "study.sp"
     path.write_text("\n".join([f"* {CELL} chain study", f'.include "{header}"', f'.include "{NETLIST}"', ".option klu",
                                "vsupply vdd 0 {vdd}", *lines, f".tran {chain.STEP}p {stop:.6g}n", ".end"]) + "\n")
-    (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    if done.returncode:
-        raise chain.ChainError(f"ngspice exited with {done.returncode}: {done.stderr[-300:]}")
-    return spice.values(done.stdout)
+    return spice.values(spice.batch(folder, path.name))
 
 
 def ps(found, name):

@@ -1,5 +1,4 @@
 import argparse
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -22,10 +21,7 @@ def run(name, corner, supply, period, netlists, entries):
         lines += [".control", f"alterparam supply = {supply:.6g}", "reset", f"tran {period / POINTS:.6g}n {stop:.6g}n 0 {period / POINTS:.6g}n",
                   f"wrdata wave.txt v({name}_0)", "quit", ".endc", ".end"]
         (Path(folder) / "check.sp").write_text("\n".join(lines) + "\n")
-        (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-        done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True)
-        if done.returncode:
-            raise vmin.VminError(f"ngspice exited with {done.returncode}: {done.stderr[-300:]}")
+        spice.batch(folder, "check.sp")
         times, volts = vmin.waveform(Path(folder) / "wave.txt")
     tail = [volt for time, volt in zip(times, volts) if time >= times[-1] / 2]
     swings, periods, measured = vmin.judge(times, volts, supply)

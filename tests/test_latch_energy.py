@@ -91,11 +91,12 @@ class ReportTest(unittest.TestCase):
         self.assertAlmostEqual(figures(latch_energy.report(text, found, VDD))["error_pct"], 50.0, places=1)
 
     def test_unsettled_current_fails(self):
-        text, found = measured([BY_HAND] * 10, settle=0.99 * latch_energy.SETTLED_CURRENT)
-        latch_energy.report(text, found, VDD)
-        text, found = measured([BY_HAND] * 10, settle=1.01 * latch_energy.SETTLED_CURRENT)
-        with self.assertRaisesRegex(LatchEnergyError, "still moves"):
+        for sign in (1, -1):
+            text, found = measured([BY_HAND] * 10, settle=sign * 0.99 * latch_energy.SETTLED_CURRENT)
             latch_energy.report(text, found, VDD)
+            text, found = measured([BY_HAND] * 10, settle=sign * 1.01 * latch_energy.SETTLED_CURRENT)
+            with self.assertRaisesRegex(LatchEnergyError, "still moves"):
+                latch_energy.report(text, found, VDD)
 
     def test_output_off_its_rail_fails(self):
         edge = latch_energy.RAIL * VDD

@@ -1,6 +1,8 @@
+import os
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 from javot import spice
 
@@ -30,3 +32,33 @@ class NetlistsTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class BatchTest(unittest.TestCase):
+    """One ngspice batch run in a folder of its own."""
+
+    DECK = ["* divider", "v1 a 0 1.8", "r1 a b 1k", "r2 b 0 1k", ".tran 1n 2n", ".meas tran half find v(b) at=1n", ".end"]
+
+    def run_deck(self, lines, **options):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "deck.sp").write_text("\n".join(lines) + "\n")
+            text = spice.batch(folder, "deck.sp", **options)
+            settings = (Path(folder) / ".spiceinit").read_text()
+            logged = (Path(folder) / "deck.log").read_text()
+        return text, settings, logged
+
+    def test_good_deck(self):
+        text, settings, logged = self.run_deck(self.DECK)
+        self.assertIn("num_threads=1", settings)
+        self.assertIn("ngbehavior=hsa", settings)
+        self.assertIn(text, logged)
+        self.assertAlmostEqual(spice.values(text)["half"], 0.9, places=9)
+
+    def test_broken_deck_fails(self):
+        with self.assertRaisesRegex(spice.SpiceError, "exited with"):
+            self.run_deck(["* broken", ".include /nonexistent/models.spice", "r1 a 0 1k", ".op", ".end"])
+
+    def test_missing_ngspice_fails(self):
+        with mock.patch.dict(os.environ, {"PATH": ""}):
+            with self.assertRaisesRegex(spice.SpiceError, "not on PATH"):
+                self.run_deck(self.DECK)
